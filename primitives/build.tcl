@@ -13,16 +13,14 @@ set cell $env(CELL)
 set out [expr {[info exists env(OUT)] ? $env(OUT) : "."}]
 
 # Read the instance from the sweep, or from a dict file (tests)
-if {[info exists env(PARAMS)]} {
-    set handle [open $env(PARAMS)]
-    set text [read $handle]
-    close $handle
-    set generator [lindex $text 0]
-    set parameters [lindex $text 1]
-} else {
-    lassign [jabs::instance $cell] generator parameters
+set path [expr {[info exists env(PARAMS)] ? $env(PARAMS) : ""}]
+if {[catch {
+    lassign [jabs::instance_or_file $cell $path] generator parameters
+    source $root/primitives/$generator.tcl
+} message]} {
+    puts stderr "build: $cell failed: $message"
+    exit 1
 }
-source $root/primitives/$generator.tcl
 
 # Draw and write the GDS
 if {[catch {

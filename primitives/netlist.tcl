@@ -10,16 +10,13 @@ if {[llength $argv] < 1} {
     exit 1
 }
 set cell [lindex $argv 0]
-if {[llength $argv] > 1} {
-    set handle [open [lindex $argv 1]]
-    set text [read $handle]
-    close $handle
-    set generator [lindex $text 0]
-    set parameters [lindex $text 1]
-} else {
-    lassign [jabs::instance $cell] generator parameters
+if {[catch {
+    lassign [jabs::instance_or_file $cell [lindex $argv 1]] generator parameters
+    source $root/primitives/$generator.tcl
+} message]} {
+    puts stderr "netlist: $cell failed: $message"
+    exit 1
 }
-source $root/primitives/$generator.tcl
 
 # Write the subcircuit to standard output
 if {[catch {puts -nonewline [jabs::${generator}_netlist $cell $parameters]} message]} {

@@ -23,3 +23,14 @@ proc jabs::instance {cell} {
     }
     error "sweep: no instance named '$cell'"
 }
+
+# Return the generator and parameters of a sweep cell, or of a parameter file
+proc jabs::instance_or_file {cell {path ""}} {
+    if {$path eq ""} {
+        return [jabs::instance $cell]
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return [list [lindex $text 0] [lindex $text 1]]
+}
