@@ -32,5 +32,8 @@ proc jabs::instance_or_file {cell {path ""}} {
     set handle [open $path]
     set text [read $handle]
     close $handle
-    return [list [lindex $text 0] [lindex $text 1]]
+    if {[catch {llength $text} length] || $length != 2} {
+        error "sweep: $path does not hold a generator and one parameter dict"
+    }
+    return $text
 }

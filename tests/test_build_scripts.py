@@ -8,6 +8,8 @@ BAD_INPUTS = {
     "unknown_cell": (None, "no instance named 'unknown_cell'"),
     "unknown_generator": ("nokit_generator {width 1}", "nokit_generator.tcl"),
     "missing_file": ("", "couldn't"),
+    "extra_words": ("ptap_ring {width 4 height 4} {ring 1}", "one parameter dict"),
+    "open_brace": ("ptap_ring {width 4 height 4", "one parameter dict"),
 }
 
 
@@ -22,19 +24,12 @@ def parameters(tmp_path, name):
     return path
 
 
+@pytest.mark.parametrize("runner", [draw, netlist], ids=["build", "netlist"])
 @pytest.mark.parametrize("name", BAD_INPUTS)
-def test_build_refuses(tmp_path, name):
-    result = draw(tmp_path, name, "ptap_ring", parameters(tmp_path, name))
-    print(f"{name}: {result.stderr.strip().splitlines()[-1]}")
+def test_refuses(tmp_path, runner, name):
+    result = runner(tmp_path, name, "ptap_ring", parameters(tmp_path, name))
+    print(f"{name}: {result.stderr.strip()[-300:]}")
     assert result.returncode != 0
     assert BAD_INPUTS[name][1] in result.stderr
     assert not (tmp_path / f"{name}.gds").exists()
-
-
-@pytest.mark.parametrize("name", BAD_INPUTS)
-def test_netlist_refuses(tmp_path, name):
-    result = netlist(tmp_path, name, "ptap_ring", parameters(tmp_path, name))
-    print(f"{name}: {result.stderr.strip()}")
-    assert result.returncode != 0
-    assert BAD_INPUTS[name][1] in result.stderr
-    assert result.stdout == ""
+    assert result.stdout.count(".subckt") == 0
