@@ -4,20 +4,36 @@ export PDK := ihp-sg13g2
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
-PYTHON ?= python3
 SIGNOFF ?= signoff
+
+# Python environment on top of the interpreter that has klayout
+VENV := build/venv
+VENV_STAMP := $(VENV)/.installed
+PYTHON ?= $(VENV)/bin/python
+BASE_PYTHON = $(or $(PYTHON_EXE),$(shell for p in python3 /opt/eda/bin/python3; do $$p -c 'import klayout.db' 2>/dev/null && command -v $$p && break; done))
 
 CELLS := $(shell tclsh primitives/cells.tcl)
 GDS := $(CELLS:%=build/gds/%.gds)
 SPICE := $(CELLS:%=build/spice/%.spice)
 GENERATOR_FILES := primitives/lib.tcl primitives/sweep.tcl primitives/build.tcl primitives/netlist.tcl
 
-.PHONY: all layouts netlists signoff signoff-primitives signoff-track_hold test unit clean
+.PHONY: all venv layouts netlists hand signoff signoff-primitives signoff-track_hold test unit clean
 
-all: layouts netlists signoff-track_hold
+all: venv layouts netlists signoff-track_hold
+
+venv: $(VENV_STAMP)
+
+# make the environment once, and again when the pins change
+$(VENV_STAMP): requirements.txt
+	@test -n "$(BASE_PYTHON)" || { echo "make: no Python with the klayout module found; set PYTHON_EXE"; exit 1; }
+	@echo "venv: $(VENV) from $(BASE_PYTHON)"
+	$(BASE_PYTHON) -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
+	$(VENV)/bin/python -c "import klayout.db, numpy, scipy, pytest"
+	@touch $@
 
 layouts: $(GDS)
-netlists: $(SPICE)
+netlists: $(SPICE) build/spice/track_hold.spice
 
 # draw one sweep instance
 build/gds/%.gds: $(GENERATOR_FILES) primitives/*.tcl
@@ -30,18 +46,33 @@ build/spice/%.spice: $(GENERATOR_FILES) primitives/*.tcl
 	@mkdir -p build/spice
 	tclsh primitives/netlist.tcl $* > $@.tmp && mv $@.tmp $@
 
+# netlist the track-and-hold schematic with xschem
+build/spice/track_hold.spice: xschem/*.sch xschem/*.sym xschem/xschemrc
+	@mkdir -p build/spice
+	cd xschem && xschem -n -s -q --no_x --netlist_path ../build/spice track_hold.sch
+	@test -s $@ || { echo "make: xschem wrote no $@"; exit 1; }
+
+# hand analysis report, which takes some minutes and is committed
+hand: venv
+	@mkdir -p build/analysis
+	$(PYTHON) analysis/ms_thd.py --json build/analysis/ms_thd.json
+	$(PYTHON) analysis/hand_report.py --thd build/analysis/ms_thd.json --out doc/hand_analysis.md
+
 # sign-off runs
 signoff: signoff-primitives signoff-track_hold
 
-signoff-primitives: layouts netlists
+signoff-primitives: venv layouts netlists
 	$(SIGNOFF) run signoff/primitives.toml
 
-signoff-track_hold:
+signoff-track_hold: build/spice/track_hold.spice
 	$(SIGNOFF) run signoff/track_hold.toml
 
 # own tests, then every sign-off configuration
-unit: layouts netlists
+unit: venv layouts netlists
 	$(PYTHON) -m pytest -q tests
+	$(PYTHON) checks/rings.py
+	$(PYTHON) checks/latchup.py --gds-dir build/gds
+	$(PYTHON) checks/wide_spacing.py --gds-dir build/gds
 
 test: unit signoff
 

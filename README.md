@@ -4,20 +4,20 @@ JABS is a library of 3.3 V analog layout primitives for the IHP SG13G2 process a
 
 ## Setup and use
 
-You need a machine with the open-source analog tools and the IHP kit installed (Magic, Netgen, KLayout, ngspice, xschem, Tcl and Python 3 with the `klayout` module) and the sign-off command `signoff`. The project sets `PDK=ihp-sg13g2` itself. On a fresh machine, run the CI script once, which installs the missing Debian packages and a Python environment in `build/venv`, then builds and tests everything:
-
-```
-bash .ci/run
-```
-
-After that, two commands cover daily work:
+You need a machine with the open-source analog tools and the IHP kit installed (Magic, Netgen, KLayout, ngspice, xschem, Tcl and Python 3 with the `klayout` module) and the sign-off command `signoff`. The project sets `PDK=ihp-sg13g2` itself. Two commands cover set-up and daily work, starting from a fresh clone:
 
 | command | what it does |
 |---|---|
-| `make` | builds every layout and netlist from source and runs sign-off of the track-and-hold |
+| `make` | makes the Python environment in `build/venv` if it is missing, builds every layout and netlist from source and runs sign-off of the track-and-hold |
 | `make test` | runs the project's own tests and every sign-off configuration |
 
-Pass `PYTHON=build/venv/bin/python` to `make test` if your default Python lacks numpy, scipy or pytest. Build products go to `build/`, which is never committed.
+The Python environment is made from `$PYTHON_EXE` where that is set, else from the first of `python3` and `/opt/eda/bin/python3` that imports `klayout`. It sees that interpreter's packages and adds the pinned versions of `requirements.txt`, and it is made again when that file changes. Build products go to `build/`, which is never committed.
+
+CI runs `bash .ci/run` on a clean clone. The script adds only the Debian packages that are missing (Tcl, make, patch, rsync), stops if a tool that no package provides is absent, and then runs `make` and `make test`, so every CI run repeats the two commands above.
+
+## Track-and-hold schematic
+
+`xschem/track_hold.sch` is the first schematic of the block, written by `xschem/track_hold_sch.py` (change the script and run it again rather than edit the schematic). It follows the device table and rules 1 to 10 of the architecture with the sizes of the hand analysis (MS 8 / 0.6 µm in 2 fingers, Cboot a 21.04 µm cap_cmim, a 25.77 µm hold capacitor, Ma 2 / 0.5 µm) and the project's logic cells, and it turns MS off in the two steps of rule 5. The one-fall cut-off of rule 11 is not drawn yet. `make netlists` netlists it with xschem into `build/spice/track_hold.spice`, and `tests/test_track_hold_netlist.py` holds that netlist to the rated lengths of rule 10 and runs the gate-drive bench `benches/track_hold/vgs.sp` at tt against the hand analysis. The bench is not yet part of `signoff/track_hold.toml`, as `signoff/pending` explains.
 
 ## Sign-off
 
@@ -34,13 +34,52 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGN
 
 Each primitive is one Magic Tcl file in `primitives/`, with a drawing procedure over a parameter dict and a separate procedure that writes the netlist that the same parameters must give, so LVS compares two independent descriptions. The sweep instances are listed in `primitives/sweep.tcl`.
 
+The layout rules allow gates down to 0.45 µm for `sg13_hv_nmos` and 0.40 µm for `sg13_hv_pmos` (Gat.a3, Gat.a4). `matched_pair` and `mirror` accept both minimums, while `hv_switch` stops at 0.45 µm for either type. The SG13G2 Process Specification (Rev. 1.2, sections 2.4 and 2.5) rates a gate voltage of 3.3 V only from L = 0.6 µm (nmos) and L = 0.5 µm (pmos), so every device of a signed-off block is drawn at or above those lengths. The sweep holds `hv_switch` at both rated lengths and at L = 3 µm, each with its own on-resistance row.
+
 | generator | parameters | drawn |
 |---|---|---|
 | `hv_switch` | type, finger width, L, fingers, dummies per side, ring | multi-finger hv device with shorted dummy fingers at both ends |
 | `mim_array` | unit size, rows, columns, groups, pattern, dummy ring | cap_cmim units in common centroid for up to two groups, with a ring of dummy units |
-| `ptap_ring` | inner box, ring width, net | closed substrate tie ring |
+| `ptap_ring` | inner box, ring width, net, enclosed device | closed substrate tie ring |
+| `nwell_ring` | inner box, ring width, net, enclosed device | closed n-well tie ring inside its n-well |
+| `matched_pair` | type, finger width, L, fingers per device, pattern, dummies per side, ring | two equal devices, interdigitated or in common centroid, with dummies at both ends |
+| `mirror` | type, unit finger width, L, ratio, dummies per side, ring | 1:N mirror from two-finger units, the output placed symmetrically about the diode-connected reference |
+| `inverter`, `nand2`, `nor2`, `or2` | drive, nmos and pmos width and length | 3.3 V gates of own design, pmos over nmos with shared gates, vdd and vss rails with their ties |
+| `delay` | stages, load per stage, channel length, widths | inverter chain of long-channel stages with a cap_cmim load on each stage output |
+
+The logic cells have fixed ports and input order, which the block relies on.
+
+| cell | ports | input order |
+|---|---|---|
+| `inverter` | `a y vdd vss` | |
+| `nand2` | `a b y vdd vss` | the nmos on `a` is next to `vss` |
+| `nor2` | `a b y vdd vss` | the pmos on `a` is next to `vdd` |
+| `or2` | `a b y vdd vss` | a `nor2` in the same order, then an inverter |
+| `delay` | `a y vdd vss` | an even stage count does not invert |
+
+Each logic cell also has an xschem schematic and symbol in `xschem/`, drawn from the kit's symbols, and a test netlists it with xschem in batch mode and compares it with the generator's netlist. The benches `benches/primitives/logic.sp`, `delay.sp` and `leakage.sp` give the output levels over every input vector, the propagation delay into 20 fF and the leakage of each static input state, with their rows in `signoff/primitives.toml`.
 
 To draw one instance and write its netlist, run `make build/gds/CELL.gds build/spice/CELL.spice`.
+
+## Own checks
+
+`checks/rings.py` (KLayout Python) reads every built GDS of the sweep and confirms what extraction cannot: that each substrate and n-well tie ring is one closed loop of tap diffusion around all gates of its cell, and that every `hv_switch`, `matched_pair` and `mirror` row has its dummy fingers at both ends. It prints a line per cell, and `ring open` or `dummy missing` with the side and place. `make test` runs it, and the fault `ring_gap` in `signoff/primitives.toml` shows that it catches a gap in `ptap_ring`.
+
+Two rules of the kit are measured again by own scripts, because the kit's deck is weaker than their text on this machine. `checks/latchup.py` holds every point of N+ outside a well to 20 µm from a substrate tie (LU.b) and prints the largest distance of each cell and its place. `checks/wide_spacing.py` holds the space beside wide Metal1 to Metal5 and TopMetal2 lines and prints the smallest margin on each layer and its place. The kit's deck flags N+ only where no tie grown by 20 µm touches it, and it leaves out a pair of lines that are both wide, so both gaps stay in `signoff/pending` as `tool:` rows while the own checks stand in. `make test` runs both checks on every built GDS.
+
+## Hand analysis
+
+`analysis/` recomputes Eq. 12, 13 and 17 of the reference from device figures that ngspice gives for the kit's hv models at the locked corners, sizes the main switch, Cboot and the hold capacitor, and writes the report `doc/hand_analysis.md`. The report is generated, so you change the scripts and run `make hand` (about six minutes on two cores) rather than edit it. `make test` runs the tests of every script and checks the report's device figures against a fresh run at tt.
+
+| script | what it gives |
+|---|---|
+| `analysis/devices.py` | gate, overlap and junction capacitance, threshold against body bias, on-resistance and leakage of the hv devices |
+| `analysis/bootstrap.py` | Eq. 12, 13 and 17, the direct solve of Eq. 12 against Eq. 13, the charge budget and the static stress table |
+| `analysis/sizing.py` | the capacitance budget of `g` and `t` and Cboot at every corner |
+| `analysis/ms_thd.py` | THD of the main switch driven by an ideal Eq. 13 gate, with the hold capacitor grounded or sampled on its bottom plate |
+| `analysis/spectrum.py` | THD, SINAD and the sine-fit THD of a coherent record of held samples |
+| `analysis/ma_sizing.py` | the time that Ma and Mblk need to pre-charge `g` to within 0.1 V of VDD, the choice of Ma, and the delay cell that covers it |
+| `analysis/hand_report.py` | the report |
 
 ## Repository
 
@@ -48,7 +87,9 @@ To draw one instance and write its netlist, run `make build/gds/CELL.gds build/s
 |---|---|
 | `analysis/` | hand analysis and sizing |
 | `primitives/` | Magic Tcl generators and their netlist writers |
+| `xschem/` | schematics and symbols of the logic cells, and the xschemrc that sets the kit |
+| `checks/` | own layout checks in KLayout Python |
 | `benches/` | testbenches and post scripts |
 | `signoff/` | sign-off configurations, locked limits, pending list |
-| `doc/` | design review table and user documents |
+| `doc/` | design review table, generated hand analysis report and user documents |
 | `tests/` | tests, with `cases/` written here, `fixtures/` from elsewhere and `faults/` patches |
