@@ -18,7 +18,8 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "primitives.limits.toml"
 KIT = "ihp-sg13g2"
 
-SWITCHES = ["hv_switch_n2", "hv_switch_n8", "hv_switch_p2", "hv_switch_p8"]
+SWITCHES = ["hv_switch_n2", "hv_switch_n8", "hv_switch_p2", "hv_switch_p8",
+            "hv_switch_n4_rated", "hv_switch_p4_rated", "hv_switch_n2_long"]
 ARRAYS = ["mim_array_2x2", "mim_array_4x4"]
 
 # Drain sweep of the bare device, in volts
@@ -81,8 +82,10 @@ def corner_named(name, path=LIMITS):
 
 
 def sweep_instance(cell):
-    script = (f"source {ROOT / 'primitives' / 'sweep.tcl'}\n"
-              f"lassign [jabs::instance {cell}] generator parameters\n"
+    # tclsh reading a script from standard input goes on after an error, so catch it here
+    script = (f"if {{[catch {{source {ROOT / 'primitives' / 'sweep.tcl'}\n"
+              f"lassign [jabs::instance {{{cell}}}] generator parameters}} message]}} {{\n"
+              "puts stderr $message; exit 1\n}\n"
               "puts $generator\n"
               "dict for {key value} $parameters {puts \"$key $value\"}\n")
     result = subprocess.run(["tclsh"], input=script, capture_output=True, text=True)
@@ -221,7 +224,8 @@ def bare_device_deck(kind, width_um, length_um, corner, output):
     )
 
 
-def run_ngspice(deck, workdir, output):
+def run_batch(deck, workdir, timeout=300):
+    """Run a deck in batch mode beside the kit's .spiceinit and return its log; fail on any error."""
     workdir = Path(workdir)
     spiceinit = models_dir().parent / ".spiceinit"
     if not spiceinit.is_file():
@@ -232,13 +236,30 @@ def run_ngspice(deck, workdir, output):
     # Force PDK for the kit's .spiceinit, which loads its OSDI models through $PDK_ROOT/$PDK
     # and so fails on this machine's default of sky130A.
     environment = dict(os.environ, PDK=KIT, PDK_ROOT=str(kit_root().parent))
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=workdir, env=environment,
-                            capture_output=True, text=True, timeout=300)
-    errors = [line for line in (result.stdout + result.stderr).splitlines() if re.match(r"\s*error", line, re.I)]
+    title = deck.splitlines()[0] if deck.strip() else "an empty deck"
+    try:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=workdir, env=environment,
+                                capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise HandError(f"ngspice ran past {timeout} s on '{title}'") from None
+    log = result.stdout + result.stderr
+    (workdir / "ngspice.log").write_text(log)
+
+    # keep the indented line that ngspice writes under an error, which names the culprit
+    lines = log.splitlines() + [""]
+    errors = []
+    for line, following in zip(lines, lines[1:]):
+        if re.match(r"\s*error", line, re.I) or re.search(r"timestep too small", line, re.I):
+            errors.append(f"{line.strip()} {following.strip()}" if following.startswith(" ") else line.strip())
     if result.returncode != 0 or errors:
         detail = "; ".join(errors[:3]) or f"exit {result.returncode}"
-        raise HandError(f"ngspice failed in {workdir}: {detail}")
-    return read_sweep(workdir / output)
+        raise HandError(f"ngspice failed on '{title}' in {workdir}: {detail}")
+    return log
+
+
+def run_ngspice(deck, workdir, output):
+    run_batch(deck, workdir)
+    return read_sweep(Path(workdir) / output)
 
 
 def read_sweep(path):
