@@ -1,20 +1,12 @@
 # hv_switch generator tests
 
-import re
-from pathlib import Path
-
 import pytest
 
-import klayout.db as klayout_db
+from layout_probe import ACTIV, GATPOLY, METAL1_TEXT, METAL2_TEXT, labels, read, region
+from primitive_runs import (CASES, ROOT, case_parameters, check_draw_refused, check_netlist_refused, draw,
+                            draw_each, microns, netlist as write_netlist)
 
-from primitive_runs import draw, netlist as write_netlist
-
-ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
-
-ACTIVE = (1, 0)
-GATE_POLY = (5, 0)
-PORT_LAYERS = {(8, 25): "Metal1", (10, 25): "Metal2"}
+PORT_LAYERS = {METAL1_TEXT: "Metal1", METAL2_TEXT: "Metal2"}
 
 GOOD = ["hv_switch_n1", "hv_switch_n3", "hv_switch_p4", "hv_switch_p5"]
 REFUSED = {
@@ -24,20 +16,14 @@ REFUSED = {
     "hv_switch_no_width": "missing parameter 'w'",
 }
 SWEEP = {
-    "hv_switch_n2": ("nmos", 2, 2.0),
-    "hv_switch_n8": ("nmos", 8, 1.0),
-    "hv_switch_p2": ("pmos", 2, 2.0),
-    "hv_switch_p8": ("pmos", 8, 1.0),
+    "hv_switch_n2": ("nmos", 2, 2.0, 0.45),
+    "hv_switch_n8": ("nmos", 8, 1.0, 0.45),
+    "hv_switch_p2": ("pmos", 2, 2.0, 0.45),
+    "hv_switch_p8": ("pmos", 8, 1.0, 0.45),
+    "hv_switch_n4_rated": ("nmos", 4, 2.0, 0.6),
+    "hv_switch_p4_rated": ("pmos", 4, 2.0, 0.5),
+    "hv_switch_n2_long": ("nmos", 2, 1.0, 3.0),
 }
-
-
-def parameters(case):
-    """The dict of a parameter file, read as Tcl writes it."""
-    text = (CASES / f"{case}.params").read_text()
-    generator, body = re.fullmatch(r"\s*(\w+)\s*\{(.*)\}\s*", text, re.S).groups()
-    assert generator == "hv_switch"
-    words = body.split()
-    return dict(zip(words[::2], words[1::2]))
 
 
 def build(cell, params, out):
@@ -60,36 +46,21 @@ def device_line(text):
     return words[5], values
 
 
-def microns(value):
-    assert value.endswith("u"), value
-    return float(value[:-1])
-
-
 @pytest.fixture(scope="module")
 def layouts(tmp_path_factory):
     """Each good case's GDS, drawn once for the module."""
     out = tmp_path_factory.mktemp("hv_switch")
-    drawn = {}
-    for case in GOOD:
-        result = build(case, CASES / f"{case}.params", out)
-        assert result.returncode == 0, result.stdout + result.stderr
-        drawn[case] = out / f"{case}.gds"
-        assert drawn[case].is_file()
-    return drawn
+    return draw_each(out, "hv_switch", {case: CASES / f"{case}.params" for case in GOOD})
 
 
 @pytest.mark.parametrize("case", GOOD)
 def test_layout_fingers(case, layouts):
-    p = parameters(case)
-    layout = klayout_db.Layout()
-    layout.read(str(layouts[case]))
-    top = layout.top_cell()
+    p = case_parameters(case, "hv_switch")
+    layout = read(layouts[case])
     dbu = layout.dbu
 
     # count the gates over active
-    def region(layer):
-        return klayout_db.Region(top.begin_shapes_rec(layout.layer(*layer))).merged()
-    gates = list((region(GATE_POLY) & region(ACTIVE)).each())
+    gates = list((region(layout, GATPOLY) & region(layout, ACTIV)).each())
     expected = int(p["fingers"]) + 2 * int(p["dummies"])
     print(f"{case}: {len(gates)} gates over active, {expected} expected", flush=True)
     assert len(gates) == expected
@@ -102,18 +73,14 @@ def test_layout_fingers(case, layouts):
         assert box.width() * dbu == pytest.approx(float(p["l"]), abs=1e-4)
 
     # check the port labels on metal in the top cell
-    ports = {}
-    for layer, name in PORT_LAYERS.items():
-        for shape in top.shapes(layout.layer(*layer)).each():
-            if shape.is_text():
-                ports[shape.text.string] = name
+    ports = {text: name for layer, name in PORT_LAYERS.items() for text in labels(layout, layer)}
     print(f"{case}: ports {sorted(ports)}", flush=True)
     assert sorted(ports) == ["b", "d", "g", "s"]
 
 
 @pytest.mark.parametrize("case", GOOD)
 def test_netlist_sizes(case):
-    p = parameters(case)
+    p = case_parameters(case, "hv_switch")
     result = netlist(case, CASES / f"{case}.params")
     assert result.returncode == 0, result.stderr
     model, values = device_line(result.stdout)
@@ -127,7 +94,7 @@ def test_netlist_sizes(case):
 
 @pytest.mark.parametrize("cell", sorted(SWEEP))
 def test_sweep_netlists(cell):
-    kind, fingers, width = SWEEP[cell]
+    kind, fingers, width, length = SWEEP[cell]
     result = netlist(cell)
     assert result.returncode == 0, result.stderr
     model, values = device_line(result.stdout)
@@ -135,21 +102,16 @@ def test_sweep_netlists(cell):
     assert model == f"sg13_hv_{kind}"
     assert int(values["ng"]) == fingers
     assert microns(values["w"]) == pytest.approx(width * fingers)
+    assert microns(values["l"]) == pytest.approx(length)
 
 
 @pytest.mark.parametrize("case", sorted(REFUSED))
 def test_build_refuses(case, tmp_path):
     result = build(case, CASES / f"{case}.params", tmp_path)
-    print(f"{case}: exit {result.returncode}, {result.stderr.strip().splitlines()[-1:]}", flush=True)
-    assert result.returncode != 0
-    assert f"hv_switch: {REFUSED[case]}" in result.stderr
-    assert not (tmp_path / f"{case}.gds").exists()
+    check_draw_refused(f"{case}:", result, f"hv_switch: {REFUSED[case]}", tmp_path / f"{case}.gds")
 
 
 @pytest.mark.parametrize("case", sorted(REFUSED))
 def test_netlist_refuses(case):
     result = netlist(case, CASES / f"{case}.params")
-    print(f"{case}: exit {result.returncode}, {result.stderr.strip()}", flush=True)
-    assert result.returncode != 0
-    assert f"hv_switch: {REFUSED[case]}" in result.stderr
-    assert result.stdout == ""
+    check_netlist_refused(f"{case}:", result, f"hv_switch: {REFUSED[case]}")

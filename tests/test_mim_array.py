@@ -6,19 +6,11 @@ import subprocess
 import klayout.db as db
 import pytest
 
-from primitive_runs import draw, netlist as write_netlist, tcl_dict
+from layout_probe import MIM, TOPMETAL1, TOPMETAL1_TEXT
+from primitive_runs import (check_draw_refused, check_netlist_refused, draw, netlist as write_netlist, sweep_cells,
+                            tcl_dict)
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-
-MIM = (36, 0)
-TOPMETAL1 = (126, 0)
-TOPMETAL1_LABEL = (126, 25)
-
-
-def sweep_cells():
-    result = subprocess.run(["tclsh", str(ROOT / "primitives/cells.tcl"), "mim_array"],
-                            capture_output=True, text=True, timeout=60, check=True)
-    return result.stdout.split()
 
 
 def sweep_parameters(cell):
@@ -63,7 +55,7 @@ def read_units(path):
 
     # collect the top plate labels
     labels = []
-    shapes = top.begin_shapes_rec(layout.layer(*TOPMETAL1_LABEL))
+    shapes = top.begin_shapes_rec(layout.layer(*TOPMETAL1_TEXT))
     while not shapes.at_end():
         if shapes.shape().is_text():
             text = shapes.shape().text.transformed(shapes.trans())
@@ -167,7 +159,7 @@ def check_centroids(active, groups):
             assert groups[row][column] == int(group[1]), f"unit at row {row} column {column}"
 
 
-@pytest.mark.parametrize("cell", sweep_cells())
+@pytest.mark.parametrize("cell", sweep_cells("mim_array"))
 def test_sweep_instance(tmp_path, cell):
     check_instance(tmp_path, cell, sweep_parameters(cell), from_sweep=True)
 
@@ -196,13 +188,7 @@ def test_parameters(tmp_path, parameters):
 def test_refused(tmp_path, parameters, message):
     print(f"\nrefuse {tcl_dict(parameters)}")
     result = build(tmp_path, "mim_array_bad", parameters)
-    print(f"  build: exit {result.returncode}, {result.stderr.strip().splitlines()[-1]}")
-    assert result.returncode != 0
-    assert message in result.stderr
-    assert not (tmp_path / "mim_array_bad.gds").exists()
+    check_draw_refused("  build:", result, message, tmp_path / "mim_array_bad.gds")
 
     result = netlist(tmp_path, "mim_array_bad", parameters)
-    print(f"  netlist: exit {result.returncode}, {result.stderr.strip()}")
-    assert result.returncode != 0
-    assert message in result.stderr
-    assert result.stdout == ""
+    check_netlist_refused("  netlist:", result, message)

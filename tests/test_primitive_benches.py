@@ -12,6 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "analysis"))
 
 import primitive_hand as hand  # noqa: E402
+import ratio  # noqa: E402
+from primitive_runs import read_bench_figures  # noqa: E402
 
 WORK = ROOT / "build" / "test_primitive_benches"
 CORNER = "tt"
@@ -41,24 +43,7 @@ deck = "benches/primitives/cap.sp"
 # Helpers
 
 def check_agreement(name, measured, expected, tolerance):
-    error = measured / expected - 1
-    print(f"{name}: bench {measured:.5g}, hand {expected:.5g}, {100 * error:+.2f} % "
-          f"(tolerance {100 * tolerance:g} %)")
-    if not abs(error) <= tolerance:
-        raise AssertionError(f"{name}: bench {measured:.5g} is {100 * error:+.2f} % from the hand "
-                             f"figure {expected:.5g}, past {100 * tolerance:g} %")
-
-
-def read_bench_figures(text, bench, corner):
-    match = re.search(rf"^{bench} {corner}: (.*)$", text, re.M)
-    if not match:
-        raise AssertionError(f"signoff sim printed no line for bench {bench} at {corner}:\n{text}")
-    if "error" in match.group(1).lower():
-        raise AssertionError(f"bench {bench} at {corner} failed: {match.group(1)}")
-    figures = {name: float(value) for name, value in re.findall(rf"(\w+)=({hand.NUMBER})(?=,|$)", match.group(1))}
-    if not figures:
-        raise AssertionError(f"bench {bench} at {corner} printed no figures: {match.group(1)}")
-    return figures
+    ratio.check_ratio(name, measured, expected, tolerance, "bench", "hand")
 
 
 def write_config(name, schematic):
@@ -232,3 +217,9 @@ def test_cmim_corners_from_kit():
     for name, factor in (("bcs", 0.9), ("wcs", 1.1)):
         model = hand.read_cmim(cap_corner=name)
         assert model.area_f_per_m2 == pytest.approx(factor * typical.area_f_per_m2)
+
+
+def test_unknown_sweep_cell_refused():
+    # tclsh on standard input goes on after an error, so the reader must stop itself
+    with pytest.raises(hand.HandError, match="no instance named 'nocell'"):
+        hand.sweep_instance("nocell")

@@ -1,18 +1,12 @@
 # Tests of the ptap_ring generator
 
-from pathlib import Path
-
 import klayout.db as kdb
 import pytest
 
-from primitive_runs import draw, netlist
-
-ROOT = Path(__file__).resolve().parent.parent
-GRID = 0.005
-
-ACTIV = (1, 0)
-METAL1 = (8, 0)
-METAL1_TEXT = (8, 25)
+from layout_probe import (ACTIV, check_outer_size, check_ports_on_metal1, check_ring_loops, check_sweep_ring,
+                          hole_box, reach, read, region, ring_polygon)
+from primitive_runs import (CASES as CASES_FOLDER, check_draw_refused, check_netlist_refused, check_refused, draw,
+                            draw_each, netlist)
 
 SMALL = {"width": 4.0, "height": 4.0, "ring": 0.5, "device": "sg13_hv_nmos"}
 LARGE = {"width": 40.0, "height": 25.0, "ring": 1.0, "device": "sg13_hv_nmos"}
@@ -60,106 +54,26 @@ def run_netlist(folder, cell, parameters=None):
     return netlist(folder, cell, "ptap_ring", parameters)
 
 
-def grid(value):
-    return round(value / GRID) * GRID
-
-
-def region(layout, layer):
-    index = layout.find_layer(*layer)
-    return kdb.Region(layout.top_cell().begin_shapes_rec(index)).merged()
-
-
-def ring_polygon(layout, layer):
-    return max(region(layout, layer).each(), key=lambda polygon: polygon.bbox().area())
-
-
-def labels(layout, layer):
-    index = layout.find_layer(*layer)
-    found = {}
-    for shape in layout.top_cell().shapes(index).each():
-        if shape.is_text():
-            found[shape.text_string] = shape.text.trans.disp.to_dtype(layout.dbu)
-    return found
-
-
 @pytest.fixture(scope="module")
 def layouts(tmp_path_factory):
     folder = tmp_path_factory.mktemp("ptap_ring")
-    built = {}
-    for name, parameters in CASES.items():
-        cell = f"ring_{name}"
-        result = run_build(folder, cell, parameters)
-        assert result.returncode == 0, result.stdout + result.stderr
-        layout = kdb.Layout()
-        layout.read(str(folder / f"{cell}.gds"))
-        built[name] = layout
-    return built
+    return {name: read(path) for name, path in draw_each(folder, "ptap_ring", CASES, prefix="ring_").items()}
 
 
 @pytest.mark.parametrize("name", CASES)
 def test_outer_size(layouts, name):
-    parameters = CASES[name]
-    layout = layouts[name]
-    box = ring_polygon(layout, ACTIV).bbox().to_dtype(layout.dbu)
-    ring = parameters["ring"]
-    x = parameters.get("x", 0)
-    y = parameters.get("y", 0)
-
-    # compare with the parameters, allowing for the 5 nm snap of each
-    tolerance = 3 * GRID / 2 + 1e-6
-    expected_width = parameters["width"] + 2 * ring
-    expected_height = parameters["height"] + 2 * ring
-    print(f"{name}: ring outer {box.width():.3f} x {box.height():.3f} um, "
-          f"expected {expected_width:.3f} x {expected_height:.3f} um")
-    assert box.width() == pytest.approx(expected_width, abs=tolerance)
-    assert box.height() == pytest.approx(expected_height, abs=tolerance)
-    assert box.left == pytest.approx(x - ring, abs=2 * GRID + 1e-6)
-    assert box.bottom == pytest.approx(y - ring, abs=2 * GRID + 1e-6)
-
-    # check that the snapped sizes add up exactly
-    snapped_width = grid(parameters["width"]) + 2 * grid(ring)
-    snapped_height = grid(parameters["height"]) + 2 * grid(ring)
-    assert box.width() == pytest.approx(snapped_width, abs=1e-6)
-    assert box.height() == pytest.approx(snapped_height, abs=1e-6)
+    check_outer_size(name, layouts[name], CASES[name])
 
 
 @pytest.mark.parametrize("name", CASES)
 def test_ring_closed(layouts, name):
-    parameters = CASES[name]
-    layout = layouts[name]
-
-    # check the diffusion and the metal1 each form one loop with one hole
-    for layer in (ACTIV, METAL1):
-        ring = ring_polygon(layout, layer)
-        print(f"{name}: layer {layer[0]}/{layer[1]} ring has {ring.holes()} hole(s)")
-        assert ring.holes() == 1
-
-    # check the hole is the inner box
-    ring = ring_polygon(layout, ACTIV)
-    hole = kdb.Polygon(list(ring.each_point_hole(0))).bbox().to_dtype(layout.dbu)
-    print(f"{name}: hole {hole.width():.3f} x {hole.height():.3f} um")
-    assert hole.width() == pytest.approx(grid(parameters["width"]), abs=1e-6)
-    assert hole.height() == pytest.approx(grid(parameters["height"]), abs=1e-6)
+    check_ring_loops(name, layouts[name], CASES[name])
 
 
 @pytest.mark.parametrize("name", CASES)
 def test_ports_on_metal1(layouts, name):
     parameters = CASES[name]
-    layout = layouts[name]
-    net = parameters.get("net", "vss")
-    expected = {net, "d", "g", "s"} if "device" in parameters else {net}
-
-    # check the labels and that each sits on metal1
-    found = labels(layout, METAL1_TEXT)
-    print(f"{name}: labels {sorted(found)}")
-    assert set(found) == expected
-    metal = region(layout, METAL1)
-    for text, point in found.items():
-        probe = kdb.DBox(point.x - 0.001, point.y - 0.001, point.x + 0.001, point.y + 0.001)
-        assert not (metal & kdb.Region(probe.to_itype(layout.dbu))).is_empty(), text
-
-    # check the net label is on the ring, below the inner box
-    assert found[net].y < parameters.get("y", 0)
+    check_ports_on_metal1(name, layouts[name], parameters, parameters.get("net", "vss"))
 
 
 @pytest.mark.parametrize("name", CASES)
@@ -186,12 +100,7 @@ def test_sweep_instances(tmp_path):
         # check the sweep line draws the expected ring
         result = run_build(tmp_path, cell)
         assert result.returncode == 0, result.stdout + result.stderr
-        layout = kdb.Layout()
-        layout.read(str(tmp_path / f"{cell}.gds"))
-        box = ring_polygon(layout, ACTIV).bbox().to_dtype(layout.dbu)
-        print(f"{cell}: ring outer {box.width():.3f} x {box.height():.3f} um")
-        assert box.width() == pytest.approx(parameters["width"] + 2 * parameters["ring"])
-        assert box.height() == pytest.approx(parameters["height"] + 2 * parameters["ring"])
+        check_sweep_ring(cell, read(tmp_path / f"{cell}.gds"), parameters)
 
         # check the sweep line writes the device
         result = run_netlist(tmp_path, cell)
@@ -203,17 +112,52 @@ def test_sweep_instances(tmp_path):
 def test_refused_by_build(tmp_path, case):
     parameters, message = REFUSED[case]
     result = run_build(tmp_path, "ring_refused", parameters)
-    print(f"{case}: build exit {result.returncode}, {result.stderr.strip().splitlines()[-1]}")
-    assert result.returncode != 0
-    assert message in result.stderr
-    assert not (tmp_path / "ring_refused.gds").exists()
+    check_draw_refused(f"{case}: build", result, message, tmp_path / "ring_refused.gds")
 
 
 @pytest.mark.parametrize("case", REFUSED)
 def test_refused_by_netlist(tmp_path, case):
     parameters, message = REFUSED[case]
     result = run_netlist(tmp_path, "ring_refused", parameters)
-    print(f"{case}: netlist exit {result.returncode}, {result.stderr.strip()}")
-    assert result.returncode != 0
-    assert message in result.stderr
-    assert result.stdout == ""
+    check_netlist_refused(f"{case}: netlist", result, message)
+
+
+# Inner boxes against LU.b, from parameter files in tests/cases
+LATCHUP_REFUSED = {
+    "ptap_ring_lu_far": "ptap_ring: inner box 50.0 x 50.0 leaves sg13_hv_nmos 25 um from the ring, "
+                        "above the 20.0 um of LU.b",
+    "ptap_ring_lu_past": "ptap_ring: inner box 40.01 x 60.0 leaves sg13_hv_nmos 20.005 um from the ring, "
+                         "above the 20.0 um of LU.b",
+}
+
+
+@pytest.mark.parametrize("case", sorted(LATCHUP_REFUSED))
+def test_latchup_reach_refused(tmp_path, case):
+    path = CASES_FOLDER / f"{case}.params"
+
+    # check both the drawing and the netlist refuse the box
+    for run in (run_build, run_netlist):
+        check_refused(f"{case}: {run.__name__}", run(tmp_path, case, path), LATCHUP_REFUSED[case])
+
+
+def test_latchup_reach_at_limit(tmp_path):
+    case = "ptap_ring_lu_edge"
+    path = CASES_FOLDER / f"{case}.params"
+
+    # check a box whose centre lies exactly 20 um from the ring is drawn
+    result = run_build(tmp_path, case, path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    layout = read(tmp_path / f"{case}.gds")
+    ring = ring_polygon(layout, ACTIV)
+    hole = hole_box(ring).to_dtype(layout.dbu)
+
+    # measure the farthest device diffusion from the ring by hand
+    inside = region(layout, ACTIV) - kdb.Region(ring)
+    device = inside.bbox().to_dtype(layout.dbu)
+    distance = reach(hole)
+    print(f"{case}: hole {hole.width():.3f} x {hole.height():.3f} um, device {device}, reach {distance:.3f} um",
+          flush=True)
+    assert device.contains(hole.center())
+    assert distance == pytest.approx(20.0, abs=1e-6)
+    result = run_netlist(tmp_path, case, path)
+    assert result.returncode == 0, result.stderr

@@ -1,0 +1,2 @@
+* a cell whose definition is elsewhere
+xdut in out vdd 0 track_hold_core

@@ -1,0 +1,31 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname drive=@drive wn=@wn wp=@wp lnmos=@lnmos lpmos=@lpmos"
+template="name=x1 drive=1 wn=1u wp=2u lnmos=0.6u lpmos=0.5u"
+}
+V {}
+S {}
+E {}
+A 4 -80 0 58.3095 329.0362 61.9275 {}
+A 4 -15 35.4167 65.4167 32.7791 57.2209 {}
+A 4 -15 -35.4167 65.4167 270.0000 57.2209 {}
+L 4 -30 -30 -15 -30 {}
+L 4 -30 30 -15 30 {}
+L 4 -60 -20 -25.2277 -20 {}
+L 4 -60 20 -25.2277 20 {}
+L 4 0 -60 0 -28.2570 {}
+L 4 0 60 0 28.2570 {}
+L 4 40 0 60 0 {}
+B 5 -62.5 -22.5 -57.5 -17.5 {name=a dir=in}
+B 5 -62.5 17.5 -57.5 22.5 {name=b dir=in}
+B 5 57.5 -2.5 62.5 2.5 {name=y dir=out}
+B 5 -2.5 -62.5 2.5 -57.5 {name=vdd dir=inout}
+B 5 -2.5 57.5 2.5 62.5 {name=vss dir=inout}
+T {a} -55 -34 0 0 0.2 0.2 {}
+T {b} -55 6 0 0 0.2 0.2 {}
+T {y} 55 -14 0 1 0.2 0.2 {}
+T {vdd} 5 -58 0 0 0.15 0.15 {}
+T {vss} 5 46 0 0 0.15 0.15 {}
+T {@symname} -60 -60 0 0 0.2 0.2 {}
+T {@name} -60 46 0 0 0.2 0.2 {}
