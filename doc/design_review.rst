@@ -13,10 +13,11 @@ architecture (or the rule that the part must follow when it is built), and
 the bench, check or run that will show the case is handled. You should read
 the severity as the specification row that the case would fail, or as lost
 margin where it only narrows one. Rule numbers refer to the rules of the
-bootstrap circuit in the architecture (section Bootstrap circuit). Nothing of
-the block is built yet in this repository, so no covering bench, check or
-fault entry exists yet and every row says so. A row is closed only when its
-covering test runs in sign-off and passes.
+bootstrap circuit in the architecture (section Bootstrap circuit). The block
+itself is not built yet. Where a part that carries a row's test exists (the
+hand analysis, the logic and delay cells), the row says what it shows, and
+every other covering part is marked "Not built yet". A row is closed only
+when its covering test runs in sign-off and passes.
 
 First review
 ------------
@@ -131,8 +132,11 @@ the review. They show that a fault exists but do not size the design.
        computes the well capacitance from the layout and re-runs the gate
        drive with it added.
      - The hand analysis in ``analysis/`` with a test on the well term, and
-       the well-capacitance check on the extracted netlist. Neither is built
-       yet.
+       the well-capacitance check on the extracted netlist. The hand
+       analysis counts the well in the budget of ``g`` and ``t`` and sizes
+       Cboot with it (up to 65 mV of gate drive at vin 3.05 V, see the hand
+       analysis report), and ``tests/test_bootstrap.py`` holds the well term
+       against a hand value. The well-capacitance check is not built yet.
    * - DR9
      - With the 24 µm switch first planned and an ideal Eq. 13 gate, THD was
        -57 dB to -59 dB at every corner, and only -60 dB to -61 dB with a
@@ -144,7 +148,11 @@ the review. They show that a fault exists but do not size the design.
        0.5 ns), the gate falls in 0.5 ns or less, and the hand analysis
        sizes MS from THD against fall time.
      - The ``thd`` bench with ``benches/fft.py`` on the schematic at every
-       corner, and THD against fall time in ``analysis/``. Not built yet.
+       corner, and THD against fall time in ``analysis/``. The analysis
+       bench ``analysis/ms_thd.py`` is built: at L 0.6 µm with the hold
+       capacitor grounded, 24 µm gave -53.7 dB to -56.4 dB and 8 µm with a
+       1 ns fall -60.6 dB at the worst corner, so MS is 8 µm. The ``thd``
+       bench is not built yet.
    * - DR10
      - A 16-device core took 16.4 s for a 6.6 µs transient. With the logic
        and resistance extraction a THD run can take about 164 s, and a
@@ -177,7 +185,10 @@ the review. They show that a fault exists but do not size the design.
      - Rule 5. Mbp, with its source at ground, opens first and sets the
        sampling instant. MS turns off in two steps after it.
      - The ``thd`` bench at every corner, and the comparison of both
-       schemes in ``analysis/``. Not built yet.
+       schemes in ``analysis/``. The comparison is built
+       (``analysis/ms_thd.py``): with an ideal gate, 8 µm and a 1 ns fall,
+       bottom-plate sampling gave -71.1 dB at the worst corner against
+       -60.6 dB grounded. The ``thd`` bench is not built yet.
    * - DR13
      - Even with break before make, ``p`` rose to VDD + 0.74 V during the
        boost, because ``z`` (the gate of Mblk) lags ``t`` while ``g`` passes
@@ -211,11 +222,12 @@ Second review
 The second review worked through the architecture by reading only, and
 nothing was simulated. None of the parts that its cases concern is built
 yet. The rule in each row is what the part must follow when it is built, and
-each case is to be tested once the schematic exists. The specification rows
-named here stand in ``signoff/track_hold.toml``. They fail until their
-benches exist, and the pending rows of their locked parents
-(``thd*``, ``standby_current*``, ``stress_vgs*`` and ``stress_vds*``) hold them
-open meanwhile.
+each case is to be tested once the schematic exists. The rule column states
+rules 7 to 9 as the architecture now has them, after C1, C3, C4, P3 and P8
+below. The specification rows named here stand in
+``signoff/track_hold.toml``. They fail until their benches exist, and the
+pending rows of their locked parents (``thd*``, ``standby_current*``,
+``stress_vgs*`` and ``stress_vds*``) hold them open meanwhile.
 
 .. list-table:: Findings of the second review
    :header-rows: 1
@@ -238,11 +250,12 @@ open meanwhile.
        ground until Mbp conducts. The sample is then lost, and no current
        row, all of which use a 50 Ω source, can show it.
      - Loses the sample with the envelope detector as source.
-     - No path from ``vin`` to ``vss`` may conduct in any phase or at any
-       edge. The path from ``vin`` to ``b`` must be opened by ``h`` before
-       MNbot conducts, for example with a transmission gate between ``vin``
-       and MNin. The node between the two devices must have a defined level
-       in every phase (rule 3).
+     - Rule 7. ``vin`` is cut off from ``b`` before MNbot closes at the
+       hold edge, and MNbot opens before ``vin`` is connected again at the
+       start of track. MNin stays on ``z``, and a transmission gate in
+       series with it (nmos on ``hb``, pmos on ``h``) opens one NAND delay
+       before VS2 rises. The node between the transmission gate and MNin is
+       held at a defined level in hold.
      - ``thd_source_4k7``. THD at most -60 dB with the input source
        resistance raised to 4.7 kΩ, and the mean ``vin`` current printed.
    * - R2.2
@@ -254,11 +267,11 @@ open meanwhile.
        short-circuit current. The standby row measures a stopped clock
        only.
      - Blocks the standby current row with a running clock.
-     - In standby the clock must switch no node that is charged from
-       ``vdd``. ``hb`` is formed as NOR(clk, NOT en) and ``h`` is derived
-       from ``hb``, so ``clk`` drives only a gate whose output ``en``
-       holds. In that NOR the pmos driven by NOT en is placed next to
-       ``vdd``, to avoid recharging the stack node at every clock edge.
+     - Rule 8. With ``en`` low a running clock toggles no internal node.
+       ``hb`` is NOR(clk, NOT en), made in a ``nor2`` cell with a fixed
+       input order in which the pmos driven by NOT en sits next to ``vdd``.
+       The series node between the two pmos devices is then cut off from
+       the rail in standby. ``h`` is NOT hb.
      - ``standby_current_clock_running``. At most 100 nA with ``en`` low and
        the clock running at 10 MHz.
    * - R2.3
@@ -271,11 +284,12 @@ open meanwhile.
        (about 180 Ω at 8 µm) can charge ``vout``. The gate-to-``vout``
        voltage of MS then peaks near 3.7 V to 4 V.
      - Blocks the gate stress row. The present stimulus cannot show it.
-     - Every device must stay within the stress limits when track starts
-       with the held value at the opposite end of the input range, in both
-       directions and at every corner. The rise of ``g`` after pre-charge
-       and the length of the pre-charge must be set so that ``vout``
-       follows closely enough.
+     - Rule 9. The pre-charge length and the rate of rise of ``b`` are set
+       so that the voltage between ``g`` and ``vout`` stays within 3.6 V
+       with ``vin`` stepped in both directions during hold. It is designed
+       for 3.3 V. The rate is set by an rppd of about 10 kΩ in the path
+       from ``vin`` to ``b``, in series with the transmission gate of
+       rule 7. No resistance is placed between ``t`` and ``g``.
      - ``stress_vgs_step`` and ``stress_vds_step``. Each at most 3.6 V,
        with ``vin`` stepped between 0.25 V and 3.05 V during hold in both
        directions, at every corner.
@@ -318,9 +332,11 @@ architecture. They are estimates, not simulation results.
    * - R2.2
      - About 5 fF for a NAND input of 3 µm gate width
      - 41 fF × 3 / 24 = 5.1 fF
-     - Follows if the logic uses L = 0.45 µm as MS does. The 41 fF is the
-       inversion capacitance of MS at 24 µm, so the figure bounds the mean
-       gate load from above.
+     - Follows for logic at L = 0.45 µm, the length first chosen for MS.
+       The 41 fF is the inversion capacitance of MS at 24 µm, so
+       the figure bounds the mean gate load from above. At the rated lengths
+       of rule 10 the gate capacitance grows by about a third, which makes
+       the standby case worse.
    * - R2.2
      - 8 fF × 3.3 V × 10 MHz = 260 nA
      - 264 nA
@@ -353,6 +369,280 @@ architecture. They are estimates, not simulation results.
        fix the rise time of the boost (0.1 ns is the ideal control edge of
        the first review's model).
 
+Rated gate length
+-----------------
+
+R3.1 comes from a reading of the SG13G2 Process Specification (Rev. 1.2,
+sections 2.4 and 2.5), and no simulation is behind it.
+
+.. list-table:: Finding on the rated gate length
+   :header-rows: 1
+   :widths: 6 38 12 26 18
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R3.1
+     - MS and the prototype cores were sized at L = 0.45 µm. The layout
+       rules allow 0.45 µm and 0.40 µm (Gat.a3, Gat.a4), but the process
+       specification rates a gate voltage of 3.3 V at most (27 °C) only at
+       L ≥ 0.6 µm for ``sg13_hv_nmos`` and L ≥ 0.5 µm for
+       ``sg13_hv_pmos``. Every device of the block conducts at its full
+       voltage at some edge.
+     - Puts the block outside the process rating. No row sees it.
+     - Rule 10. Every hv device of a signed-off block is drawn at or above
+       the rated length. The gate capacitance grows by about a third, so
+       MS and Cboot are sized at the rated lengths.
+     - A test over each block netlist that refuses a device shorter than
+       the rated length, added with the first block netlist. Not built
+       yet.
+
+The generator side is the only part of R3.1 that is built. The ``hv_switch``
+sweep has instances at the rated lengths (``hv_switch_n4_rated`` at L 0.6 µm,
+``hv_switch_p4_rated`` at L 0.5 µm) and one long-channel instance
+(``hv_switch_n2_long`` at L 3 µm), each with an on-resistance row in
+``signoff/primitives.toml``. The other ``hv_switch`` instances stay at
+L 0.45 µm.
+
+Review of rules 7 to 10
+-----------------------
+
+"Design review of the track-and-hold plan" (section Later findings) reports
+that the change which added rules 7 to 10 was examined with small ngspice
+models on the kit's hv models, ideal switches and an ideal Cboot. Those
+models, like the prototype and the further examination that follow, are not
+part of this repository and were not run here. Their figures guide the design, and the project
+measures its own before it quotes any. Two rows that these findings call for
+stand in ``signoff/track_hold.toml``: ``input_current`` (mean ``vin`` current
+at DC 3.05 V through 50 Ω, at most 5 µA) and the stretch row
+``stress_rated`` (largest device voltage against the process rating of
+3.3 V, with the time above it printed). Their benches come with the stress
+and THD benches.
+
+.. list-table:: Findings of the review of rules 7 to 10
+   :header-rows: 1
+   :widths: 6 38 12 26 18
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - Neither way first suggested for rule 7 keeps the gate drive. A
+       series nmos of 4 µm by 0.6 µm with its gate at 3.3 V lifted ``b``
+       only to 2.33 V (tt) and 2.27 V (ss) from a 3.05 V input. A series
+       pmos with its gate at 0 V moved ``b`` only to 0.03 V from a 0.25 V
+       input. An MNin replaced by a transmission gate loses the ``z``
+       interlock, and Cboot kept 3.07 V instead of 3.22 V with a lead of
+       0.2 ns.
+     - Blocks the gate drive row.
+     - Rule 7. MNin stays on ``z``, and a transmission gate in series with
+       it (nmos on ``hb``, pmos on ``h``) opens one NAND delay before VS2
+       rises.
+     - The ``vgs`` bench at 0.25 V and 3.05 V, and the bench of the
+       ``input_current`` row. Not built yet.
+   * - C2
+     - The THD row with a 4.7 kΩ source cannot see an overlap at the start
+       of track, because its time constant of 4.8 ns has decayed by more
+       than 3000 times before Mbp opens. An overlap of 0.1 ns to 0.2 ns
+       between the ``vin`` path and MNbot draws 5.5 µA to 11 µA from the
+       input at 3.05 V.
+     - Leaves the track-start half of rule 7 without a gating row.
+     - The ``input_current`` row. The bootstrap's own charge accounts for
+       about 2 µA of its 5 µA.
+     - The bench of the ``input_current`` row. Not built yet.
+   * - C3
+     - Rule 10 cites a rating of 3.3 V at most, while rule 9 as first
+       written designed MS to 3.6 V. With 1 kΩ in series in the ``t`` to
+       ``g`` path, the peak between ``g`` and ``vout`` was 3.58 V, which
+       passes the stress rows and exceeds the rating.
+     - Puts the block outside the rating that rule 10 cites. No row sees
+       it.
+     - Rule 9 is designed for 3.3 V (about 10 kΩ gave 3.0 V, and P3 moves
+       that resistance into the path from ``vin`` to ``b``), and ``hd``
+       follows MNbot by more than the lag of ``g``. The stress bench prints
+       the largest voltage of every device and its time above 3.3 V for the
+       ``stress_rated`` row. The 3.6 V rows of the specification are
+       unchanged.
+     - The ``stress`` bench, which feeds the ``stress_rated`` stretch row.
+       Not built yet.
+   * - C4
+     - Rule 8 contradicted the Operation section of the architecture, which
+       combined the enable in a NAND and so needed an inverter on ``clk``
+       (260 nA in standby). No primitive offered a NOR with a fixed input
+       order.
+     - Fails the standby row with a running clock.
+     - Rule 8. ``hb`` is NOR(clk, NOT en) in a ``nor2`` cell with a fixed
+       input order and the NOT en pmos next to ``vdd``.
+     - The ``standby`` bench with a running clock, and the ``nor2`` logic
+       cell with its benches. The ``nor2`` cell is built, with input ``a``
+       on the pmos next to ``vdd``, and its level, delay and leakage rows
+       pass in ``signoff/primitives.toml``. The ``standby`` bench is not
+       built yet.
+   * - C5
+     - The THD run with the 4.7 kΩ source doubles the THD runs, about
+       15 core-minutes at five corners with a 3-minute extracted run. A
+       separate step run would add five more runs at 10 ps steps.
+     - Threatens the time budget of sign-off.
+     - The step stimulus of ``stress_step`` falls in hold within the same
+       stress run, and the 4.7 kΩ THD run shares the THD deck. Both are
+       timed with the first extracted THD run.
+     - The ``stress`` and ``thd`` benches, and the timing of the first
+       extracted THD run. Not built yet.
+
+The same review found no fault in these points. A boost slowed by 1 kΩ to
+3 kΩ kept ``g`` within 0.08 ns to 0.18 ns of ``t`` in step 1 of rule 5, with
+a gate drive of 2.88 V. A held value of 0 V instead of 0.25 V adds only 9 mV
+to the peak of rule 9. A NOR with the NOT en device next to the rail has no
+supply path while the clock runs. The lengths of rule 10 and the values of
+Gat.a3 and Gat.a4 match the kit's documents.
+
+Prototype at the rated lengths
+------------------------------
+
+A transistor-level prototype of the core at the rated lengths was built
+outside this repository to find out whether rules 1 to 10 can meet the rows.
+It is schematic only, with behavioural logic of fixed delays and 0.15 ns
+edges, and it ran at seven corners (the five locked ones, sf at -40 °C and
+ss at 85 °C). Each fault below was shown by the final prototype with that
+one fix taken out. With every fix in, the prototype gave a gate drive of at
+least 2.961 V (sf, 85 °C, vin 3.05 V), no device above 3.47 V and a mean
+input current of at most 1.91 µA. Its sizes and the figures of each corner
+are in the architecture, section Hand analysis.
+
+.. list-table:: Faults found with the prototype at the rated lengths
+   :header-rows: 1
+   :widths: 6 38 12 26 18
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - VS2 = NAND(hb, VS1) pulses low for about 0.3 ns at every start of
+       track, because ``hb`` rises before VS1 falls. During pre-charge
+       ``z`` reached 3.2 V to 3.5 V and ``b`` 0.4 V to 0.56 V. Cboot kept
+       3.17 V instead of 3.30 V, the gate drive at vin 3.05 V fell to
+       2.862 V (ss, -40 °C), and the largest device voltage rose to
+       3.62 V.
+     - Breaks rule 1 and blocks the stress rows.
+     - The NAND takes ``hbx``, which is ``hb`` with its rise delayed. This
+       replaces the NAND(hb, VS1) of DR2.
+     - The ``vgs`` bench, printing the pre-charge level, and the ``stress``
+       bench. Not built yet.
+   * - P2
+     - With MNoff and MPx on the same ``hd``, MNoff conducts while MPcon is
+       still on and drains Cboot, which drives ``b`` and ``x`` to -0.8 V.
+       The largest device voltage was 3.68 V, and a junction was
+       forward-biased by 0.74 V.
+     - Blocks the stress rows.
+     - Rule 5. MNoff switches on ``hdo``, about 0.5 ns after ``hd``, with
+       tens of fF on ``m``.
+     - The ``stress`` bench. Not built yet.
+   * - P3
+     - An rppd between ``t`` and ``g``, as rule 9 was first written, makes
+       ``g`` lag ``t``. The ``g`` diffusion of Mblk is then forward-biased
+       into the ``t`` well by 1.1 V, and ``p`` reaches VDD + 0.66 V.
+     - Breaks rule 2.
+     - Rule 9. The rppd sits in the path from ``vin`` to ``b``.
+     - The ``stress`` bench, printing ``p`` and the junction bias. Not
+       built yet.
+   * - P4
+     - The pre-charge lifts ``g`` 0.04 V to 0.1 V above VDD before VS2
+       falls, so a ``z`` that turns Mblk off in time is not enough on its
+       own. Without a capacitor on ``p``, ``p`` reached VDD + 0.48 V to
+       0.60 V.
+     - Breaks rule 2.
+     - Rule 2. About 30 fF from ``p`` to ``vdd``.
+     - The largest V(``p``) minus VDD in the ``stress`` bench. Not built
+       yet.
+   * - P5
+     - ``x`` floats from the rise of VS2 until ``hd``, against rule 3, and
+       is coupled to -0.24 V. The largest device voltage was 3.54 V.
+     - Breaks rule 3.
+     - Rule 3. The gate of Mb is NOT VS2 OR (h AND NOT hd), and at the
+       start of track Mb turns on only after MPx is off.
+     - The ``stress`` bench, with ``x`` among the probed nets. Not built
+       yet.
+   * - P6
+     - With MNx next to ``x``, the middle node of the MNx stack floats in
+       hold and is kicked, which puts 3.68 V across MNx.
+     - Blocks the stress rows.
+     - Rule 3. The pmos gated by VS2 sits next to ``x``, with a few fF on
+       the middle node.
+     - The ``stress`` bench. Not built yet.
+   * - P7
+     - A strong MNbot (4 µm) lets ``b`` and ``t`` fall faster than ``g``
+       can follow through MPcon. MPcon saw 3.74 V at ss, -40 °C.
+     - Blocks the stress rows.
+     - Rule 5. MNbot is about 1 µm wide and MPcon 3 µm, and ``hd`` comes
+       about 2.5 ns after VS2.
+     - The ``stress`` bench at ss_cold. Not built yet.
+   * - P8
+     - The node between the transmission gate and MNin floats in hold near
+       -0.1 V, so the pmos of the transmission gate sees 3.4 V for the
+       whole hold.
+     - Exceeds the 3.3 V rating for most of the cycle.
+     - Rule 7. The node is held in hold. The prototype did not carry this
+       fix.
+     - The ``stress`` bench, which feeds the ``stress_rated`` stretch row.
+       Not built yet.
+
+Review of the prototype timing
+------------------------------
+
+The same document reports that the circuit with the fixes P1 to P8 was
+examined once more with reduced ngspice models, again outside this
+repository and not run here. Three findings followed.
+
+.. list-table:: Findings of the review of the prototype timing
+   :header-rows: 1
+   :widths: 6 38 12 26 18
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - Q1
+     - Built from the listed gates, the gate of MPx switches one stage after
+       ``hd``, while the gate of Mb needs three. MPx then turns on about
+       0.3 ns before Mb turns off. ``b`` rose by 0.55 V, ``g`` peaked at
+       3.8 V to 3.9 V, and MS saw 3.63 V to 3.67 V from a 0.25 V input.
+     - Blocks the gate stress row.
+     - Rule 5. The switching on ``x`` breaks before it makes at both ends,
+       and at ``hd`` Mb turns off before MPx turns on. The stress bench runs
+       with transistor-level logic.
+     - The ``stress`` bench on the schematic with transistor-level gates.
+       Not built yet.
+   * - Q2
+     - An ``hd`` made of inverters and delay cells alone is delayed on both
+       edges, so MNcas and MNoff hold ``g`` for the first 2.8 ns of
+       pre-charge against Ma. ``g`` sat at 0.19 V with 130 µA flowing and
+       reached 2.5 V at 4.75 ns instead of 1.81 ns. The mean supply current
+       rose by 3.8 µA.
+     - Narrows the active current margin and shortens the pre-charge.
+     - ``hd`` is delayed on its rise only, as the AND of ``h`` and a
+       delayed ``h``.
+     - The ``vgs`` bench, printing the pre-charge level, and the ``active``
+       bench. Not built yet.
+   * - Q3
+     - The new timing needs about 12 ns of delay. A chain of minimum-drive
+       stages at the rated lengths draws about 2.6 µA per ns of delay at
+       10 MS/s, or 31 µA. With the core's 4.6 µA and the added capacitors,
+       about 3 µA of the 40 µA row is left for all the logic gates.
+     - Threatens the active current row.
+     - Delay stages with long channels (0.3 / 3 µm and 0.6 / 3 µm drew
+       0.31 µA per ns), every delay taken as a tap of one chain, and a line
+       for each delay cell in the current budget.
+     - The ``active`` bench and the delay cell benches. The ``delay`` cell
+       is built with 0.3 / 3 µm and 0.6 / 3 µm stages, and its delay, level
+       and leakage rows pass. The ``active`` bench is not built yet.
+
 Later changes
 -------------
 
@@ -361,7 +651,11 @@ work starts. The change is worked through concrete cases against the
 specification and the architecture alone, with headroom, range, stability
 and start-up checked at the worst corner with real loads and parasitics.
 Only faults that come with a failing case are kept. The findings are added to
-this page as a new table with ids of their own (R3.1 and on), each with its
-severity, its fix or the reason for none, and the bench, check or run that
-covers it. A case that needs a new condition gets a new specification row,
-and no existing limit is changed. Rows already on this page stay as they are.
+this page as a new table with ids of their own, as R3.1, C1 to C5, P1 to P8
+and Q1 to Q3 were, each with its severity, its fix or the reason for none,
+and the bench, check or run that covers it. A case that needs a new
+condition gets a new specification row, and no existing limit is changed.
+The failing cases on this page stay as they were found. Where a later
+finding replaces a fix, the later row carries the new fix (P1 replaces the
+NAND of DR2, for example). The rule column of R2.1 to R2.3 follows the
+architecture's rules 7 to 9 and changes with them.

@@ -1,0 +1,94 @@
+Track-and-hold gate drive at five DC input levels
+
+* Analysis bench: the supply, clock, enable and input sources are ideal, each input through
+* 50 Ohm. Five copies of the block, one per input level, share the clock. The clock is high
+* (hold) for the first 50 ns and then runs at 10 MHz, so the third track ends at 300 ns.
+Vsupply vdd 0 {vdd}
+Ven en 0 {vdd}
+Vclk clk 0 pulse({vdd} 0 50n 0.1n 0.1n 49.9n 100n)
+
+Vsrc_0p25 src_0p25 0 0.25
+Vsrc_0p95 src_0p95 0 0.95
+Vsrc_1p65 src_1p65 0 1.65
+Vsrc_2p35 src_2p35 0 2.35
+Vsrc_3p05 src_3p05 0 3.05
+Rsrc_0p25 src_0p25 vin_0p25 50
+Rsrc_0p95 src_0p95 vin_0p95 50
+Rsrc_1p65 src_1p65 vin_1p65 50
+Rsrc_2p35 src_2p35 vin_2p35 50
+Rsrc_3p05 src_3p05 vin_3p05 50
+
+Xdut_0p25 vin_0p25 vout_0p25 clk en vdd 0 track_hold
+Xdut_0p95 vin_0p95 vout_0p95 clk en vdd 0 track_hold
+Xdut_1p65 vin_1p65 vout_1p65 clk en vdd 0 track_hold
+Xdut_2p35 vin_2p35 vout_2p35 clk en vdd 0 track_hold
+Xdut_3p05 vin_3p05 vout_3p05 clk en vdd 0 track_hold
+
+* probe load, 20 fF at cap_typ
+XCload_0p25 vout_0p25 0 cap_cmim w=3.6u l=3.6u m=1
+XCload_0p95 vout_0p95 0 cap_cmim w=3.6u l=3.6u m=1
+XCload_1p65 vout_1p65 0 cap_cmim w=3.6u l=3.6u m=1
+XCload_2p35 vout_2p35 0 cap_cmim w=3.6u l=3.6u m=1
+XCload_3p05 vout_3p05 0 cap_cmim w=3.6u l=3.6u m=1
+
+* Start the nodes that no device holds in hold: the held value, p behind the off Ma and the
+* middle node of the MNx stack
+.ic v(vout_0p25)=1.65 v(vout_0p95)=1.65 v(vout_1p65)=1.65 v(vout_2p35)=1.65 v(vout_3p05)=1.65
+.ic v(xdut_0p25.p)=0.64 v(xdut_0p95.p)=0.64 v(xdut_1p65.p)=0.64 v(xdut_2p35.p)=0.64 v(xdut_3p05.p)=0.64
+.ic v(xdut_0p25.nx)=0 v(xdut_0p95.nx)=0 v(xdut_1p65.nx)=0 v(xdut_2p35.nx)=0 v(xdut_3p05.nx)=0
+
+.control
+set num_threads=1
+
+* three cycles and the third hold edge, steps of at most 20 ps
+tran 10p 320n 0 20p
+let half = v(vdd)[0] / 2
+
+* gate drive 1 ns before the end of the third track
+let drive_0p25 = v(xdut_0p25.g) - v(vin_0p25)
+let drive_0p95 = v(xdut_0p95.g) - v(vin_0p95)
+let drive_1p65 = v(xdut_1p65.g) - v(vin_1p65)
+let drive_2p35 = v(xdut_2p35.g) - v(vin_2p35)
+let drive_3p05 = v(xdut_3p05.g) - v(vin_3p05)
+meas tran vgs_0p25_v find drive_0p25 at=299n
+meas tran vgs_0p95_v find drive_0p95 at=299n
+meas tran vgs_1p65_v find drive_1p65 at=299n
+meas tran vgs_2p35_v find drive_2p35 at=299n
+meas tran vgs_3p05_v find drive_3p05 at=299n
+
+* gate at the fall of VS2 in the third cycle, the end of pre-charge
+meas tran vg_precharge_0p25_v find v(xdut_0p25.g) when v(xdut_0p25.vs2)=$&half fall=1 td=250n
+meas tran vg_precharge_0p95_v find v(xdut_0p95.g) when v(xdut_0p95.vs2)=$&half fall=1 td=250n
+meas tran vg_precharge_1p65_v find v(xdut_1p65.g) when v(xdut_1p65.vs2)=$&half fall=1 td=250n
+meas tran vg_precharge_2p35_v find v(xdut_2p35.g) when v(xdut_2p35.vs2)=$&half fall=1 td=250n
+meas tran vg_precharge_3p05_v find v(xdut_3p05.g) when v(xdut_3p05.vs2)=$&half fall=1 td=250n
+
+* largest gate to held value over the run
+let gate_vout_0p25 = v(xdut_0p25.g) - v(vout_0p25)
+let gate_vout_3p05 = v(xdut_3p05.g) - v(vout_3p05)
+meas tran g_vout_0p25_v max gate_vout_0p25
+meas tran g_vout_3p05_v max gate_vout_3p05
+
+* least over the levels
+let drives = vector(5)
+let drives[0] = vgs_0p25_v
+let drives[1] = vgs_0p95_v
+let drives[2] = vgs_1p65_v
+let drives[3] = vgs_2p35_v
+let drives[4] = vgs_3p05_v
+let vgs_min_v = vecmin(drives)
+let gates = vector(5)
+let gates[0] = vg_precharge_0p25_v
+let gates[1] = vg_precharge_0p95_v
+let gates[2] = vg_precharge_1p65_v
+let gates[3] = vg_precharge_2p35_v
+let gates[4] = vg_precharge_3p05_v
+let vg_precharge_v = vecmin(gates)
+let g_vout_max_v = g_vout_0p25_v
+if g_vout_3p05_v > g_vout_max_v
+  let g_vout_max_v = g_vout_3p05_v
+end
+print vgs_min_v vg_precharge_v g_vout_max_v
+.endc
+
+.end
