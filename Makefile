@@ -17,7 +17,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 SPICE := $(CELLS:%=build/spice/%.spice)
 GENERATOR_FILES := primitives/lib.tcl primitives/sweep.tcl primitives/build.tcl primitives/netlist.tcl
 
-.PHONY: all venv layouts netlists hand signoff signoff-primitives signoff-track_hold test unit clean
+.PHONY: all venv layouts netlists hand phases signoff signoff-primitives signoff-track_hold test unit clean
 
 all: venv layouts netlists signoff-track_hold
 
@@ -33,7 +33,7 @@ $(VENV_STAMP): requirements.txt
 	@touch $@
 
 layouts: $(GDS)
-netlists: $(SPICE) build/spice/track_hold.spice
+netlists: $(SPICE) build/spice/track_hold.spice build/spice/track_hold_conv.spice
 
 # draw one sweep instance
 build/gds/%.gds: $(GENERATOR_FILES) primitives/*.tcl
@@ -46,10 +46,10 @@ build/spice/%.spice: $(GENERATOR_FILES) primitives/*.tcl
 	@mkdir -p build/spice
 	tclsh primitives/netlist.tcl $* > $@.tmp && mv $@.tmp $@
 
-# netlist the track-and-hold schematic with xschem
-build/spice/track_hold.spice: xschem/*.sch xschem/*.sym xschem/xschemrc
+# netlist the track-and-hold schematics with xschem
+build/spice/track_hold.spice build/spice/track_hold_conv.spice: build/spice/%.spice: xschem/*.sch xschem/*.sym xschem/xschemrc
 	@mkdir -p build/spice
-	cd xschem && xschem -n -s -q --no_x --netlist_path ../build/spice track_hold.sch
+	cd xschem && xschem -n -s -q --no_x --netlist_path ../build/spice $*.sch
 	@test -s $@ || { echo "make: xschem wrote no $@"; exit 1; }
 
 # hand analysis report, which takes some minutes and is committed
@@ -58,14 +58,28 @@ hand: venv
 	$(PYTHON) analysis/ms_thd.py --json build/analysis/ms_thd.json
 	$(PYTHON) analysis/hand_report.py --thd build/analysis/ms_thd.json --out doc/hand_analysis.md
 
+# phase table from the stress run at tt, committed
+phases: venv netlists
+	$(SIGNOFF) sim signoff/track_hold.toml stress --schematic --samples 0 --corner tt
+	$(PYTHON) analysis/phase_table.py --run build/signoff/track_hold.sim.stress/spec/stress/tt --out doc/phase_table.md
+
 # sign-off runs
 signoff: signoff-primitives signoff-track_hold
 
 signoff-primitives: venv layouts netlists
 	$(SIGNOFF) run signoff/primitives.toml
 
-signoff-track_hold: build/spice/track_hold.spice
+# The track-and-hold sign-off takes most of a CI run, so make runs it once and make test runs it
+# again only when one of its inputs has changed since
+TRACK_HOLD_INPUTS := $(VENV_STAMP) build/spice/track_hold.spice $(wildcard signoff/track_hold.* benches/track_hold/*) \
+	signoff/pending benches/stress.py benches/enable.py benches/deck_runner.py
+TRACK_HOLD_STAMP := build/track_hold.signed
+
+signoff-track_hold: $(TRACK_HOLD_STAMP)
+
+$(TRACK_HOLD_STAMP): $(TRACK_HOLD_INPUTS)
 	$(SIGNOFF) run signoff/track_hold.toml
+	@touch $@
 
 # own tests, then every sign-off configuration
 unit: venv layouts netlists

@@ -234,7 +234,7 @@ C {lab_pin.sym} 2770 350 0 1 {name=l51 sig_type=std_logic lab=b}
 N 2770 300 2790 300 {lab=vss}
 C {lab_pin.sym} 2790 300 0 1 {name=l52 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3000 300 0 0 {name=Mb
-w=2u
+w=1u
 l=0.6u
 ng=1
 m=1
@@ -331,8 +331,8 @@ N 270 600 290 600 {lab=vss}
 C {lab_pin.sym} 290 600 0 1 {name=l76 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 500 600 0 0 {name=Cm
 model=cap_cmim
-w=4.4u
-l=4.4u
+w=6.3u
+l=6.3u
 m=1
 spiceprefix=X
 }
@@ -440,7 +440,7 @@ N 0 860 0 840 {lab=vdd}
 C {lab_pin.sym} 0 840 0 1 {name=l103 sig_type=std_logic lab=vdd}
 N 0 940 0 960 {lab=vss}
 C {lab_pin.sym} 0 960 0 1 {name=l104 sig_type=std_logic lab=vss}
-C {nor2.sym} 250 900 0 0 {name=xhb wn=2u wp=4u lnmos=0.6u lpmos=0.5u}
+C {nor2.sym} 250 900 0 0 {name=xhb wn=2u wp=2u lnmos=0.6u lpmos=0.5u}
 N 190 880 170 880 {lab=enb}
 C {lab_pin.sym} 170 880 0 0 {name=l105 sig_type=std_logic lab=enb}
 N 190 920 170 920 {lab=clk}
@@ -479,10 +479,10 @@ C {lab_pin.sym} 1000 820 0 1 {name=l120 sig_type=std_logic lab=vdd}
 N 1000 960 1000 980 {lab=vss}
 C {lab_pin.sym} 1000 980 0 1 {name=l121 sig_type=std_logic lab=vss}
 C {or2.sym} 1250 900 0 0 {name=xvs1 wn=1u wp=2u lnmos=0.6u lpmos=0.5u}
-N 1190 880 1170 880 {lab=h}
-C {lab_pin.sym} 1170 880 0 0 {name=l122 sig_type=std_logic lab=h}
-N 1190 920 1170 920 {lab=gd}
-C {lab_pin.sym} 1170 920 0 0 {name=l123 sig_type=std_logic lab=gd}
+N 1190 880 1170 880 {lab=gd}
+C {lab_pin.sym} 1170 880 0 0 {name=l122 sig_type=std_logic lab=gd}
+N 1190 920 1170 920 {lab=h}
+C {lab_pin.sym} 1170 920 0 0 {name=l123 sig_type=std_logic lab=h}
 N 1310 900 1330 900 {lab=vs1}
 C {lab_pin.sym} 1330 900 0 1 {name=l124 sig_type=std_logic lab=vs1}
 N 1250 840 1250 820 {lab=vdd}
@@ -525,149 +525,196 @@ N 2250 840 2250 820 {lab=vdd}
 C {lab_pin.sym} 2250 820 0 1 {name=l141 sig_type=std_logic lab=vdd}
 N 2250 960 2250 980 {lab=vss}
 C {lab_pin.sym} 2250 980 0 1 {name=l142 sig_type=std_logic lab=vss}
-C {nand2.sym} 2500 900 0 0 {name=xhbxb wn=1u wp=2u lnmos=0.6u lpmos=0.5u}
-N 2440 880 2420 880 {lab=hb}
-C {lab_pin.sym} 2420 880 0 0 {name=l143 sig_type=std_logic lab=hb}
-N 2440 920 2420 920 {lab=hb1}
-C {lab_pin.sym} 2420 920 0 0 {name=l144 sig_type=std_logic lab=hb1}
-N 2560 900 2580 900 {lab=hbxb}
-C {lab_pin.sym} 2580 900 0 1 {name=l145 sig_type=std_logic lab=hbxb}
-N 2500 840 2500 820 {lab=vdd}
-C {lab_pin.sym} 2500 820 0 1 {name=l146 sig_type=std_logic lab=vdd}
-N 2500 960 2500 980 {lab=vss}
-C {lab_pin.sym} 2500 980 0 1 {name=l147 sig_type=std_logic lab=vss}
-C {inverter.sym} 2750 900 0 0 {name=xhbx drive=1 wn=1u wp=2u lnmos=1.2u lpmos=1u}
-N 2690 900 2670 900 {lab=hbxb}
-C {lab_pin.sym} 2670 900 0 0 {name=l148 sig_type=std_logic lab=hbxb}
-N 2810 900 2830 900 {lab=hbx}
-C {lab_pin.sym} 2830 900 0 1 {name=l149 sig_type=std_logic lab=hbx}
+C {inverter.sym} 2500 900 0 0 {name=xhb1i drive=1 wn=1u wp=2u lnmos=0.6u lpmos=0.5u}
+N 2440 900 2420 900 {lab=hb1}
+C {lab_pin.sym} 2420 900 0 0 {name=l143 sig_type=std_logic lab=hb1}
+N 2560 900 2580 900 {lab=hb1n}
+C {lab_pin.sym} 2580 900 0 1 {name=l144 sig_type=std_logic lab=hb1n}
+N 2500 860 2500 840 {lab=vdd}
+C {lab_pin.sym} 2500 840 0 1 {name=l145 sig_type=std_logic lab=vdd}
+N 2500 940 2500 960 {lab=vss}
+C {lab_pin.sym} 2500 960 0 1 {name=l146 sig_type=std_logic lab=vss}
+C {inverter.sym} 2750 900 0 0 {name=xhb1s drive=1 wn=1u wp=2u lnmos=0.6u lpmos=0.5u}
+N 2690 900 2670 900 {lab=hb1n}
+C {lab_pin.sym} 2670 900 0 0 {name=l147 sig_type=std_logic lab=hb1n}
+N 2810 900 2830 900 {lab=hb1s}
+C {lab_pin.sym} 2830 900 0 1 {name=l148 sig_type=std_logic lab=hb1s}
 N 2750 860 2750 840 {lab=vdd}
-C {lab_pin.sym} 2750 840 0 1 {name=l150 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2750 840 0 1 {name=l149 sig_type=std_logic lab=vdd}
 N 2750 940 2750 960 {lab=vss}
-C {lab_pin.sym} 2750 960 0 1 {name=l151 sig_type=std_logic lab=vss}
-C {nand2.sym} 3000 900 0 0 {name=xvs2 wn=1u wp=2u lnmos=0.6u lpmos=0.5u}
-N 2940 880 2920 880 {lab=hbx}
-C {lab_pin.sym} 2920 880 0 0 {name=l152 sig_type=std_logic lab=hbx}
-N 2940 920 2920 920 {lab=vs1}
-C {lab_pin.sym} 2920 920 0 0 {name=l153 sig_type=std_logic lab=vs1}
-N 3060 900 3080 900 {lab=vs2}
-C {lab_pin.sym} 3080 900 0 1 {name=l154 sig_type=std_logic lab=vs2}
-N 3000 840 3000 820 {lab=vdd}
-C {lab_pin.sym} 3000 820 0 1 {name=l155 sig_type=std_logic lab=vdd}
-N 3000 960 3000 980 {lab=vss}
-C {lab_pin.sym} 3000 980 0 1 {name=l156 sig_type=std_logic lab=vss}
-C {inverter.sym} 3250 900 0 0 {name=xvs2b drive=1 wn=1u wp=2u lnmos=0.6u lpmos=0.5u}
-N 3190 900 3170 900 {lab=vs2}
-C {lab_pin.sym} 3170 900 0 0 {name=l157 sig_type=std_logic lab=vs2}
-N 3310 900 3330 900 {lab=vs2b}
-C {lab_pin.sym} 3330 900 0 1 {name=l158 sig_type=std_logic lab=vs2b}
+C {lab_pin.sym} 2750 960 0 1 {name=l150 sig_type=std_logic lab=vss}
+C {inverter.sym} 3000 900 0 0 {name=xhb35i drive=1 wn=1u wp=2u lnmos=0.6u lpmos=0.5u}
+N 2940 900 2920 900 {lab=hb35}
+C {lab_pin.sym} 2920 900 0 0 {name=l151 sig_type=std_logic lab=hb35}
+N 3060 900 3080 900 {lab=hb35n}
+C {lab_pin.sym} 3080 900 0 1 {name=l152 sig_type=std_logic lab=hb35n}
+N 3000 860 3000 840 {lab=vdd}
+C {lab_pin.sym} 3000 840 0 1 {name=l153 sig_type=std_logic lab=vdd}
+N 3000 940 3000 960 {lab=vss}
+C {lab_pin.sym} 3000 960 0 1 {name=l154 sig_type=std_logic lab=vss}
+C {inverter.sym} 3250 900 0 0 {name=xhb35s drive=1 wn=1u wp=2u lnmos=0.6u lpmos=0.5u}
+N 3190 900 3170 900 {lab=hb35n}
+C {lab_pin.sym} 3170 900 0 0 {name=l155 sig_type=std_logic lab=hb35n}
+N 3310 900 3330 900 {lab=hb35s}
+C {lab_pin.sym} 3330 900 0 1 {name=l156 sig_type=std_logic lab=hb35s}
 N 3250 860 3250 840 {lab=vdd}
-C {lab_pin.sym} 3250 840 0 1 {name=l159 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3250 840 0 1 {name=l157 sig_type=std_logic lab=vdd}
 N 3250 940 3250 960 {lab=vss}
-C {lab_pin.sym} 3250 960 0 1 {name=l160 sig_type=std_logic lab=vss}
-C {nor2.sym} 3500 900 0 0 {name=xhdo wn=1u wp=2u lnmos=0.6u lpmos=0.5u}
+C {lab_pin.sym} 3250 960 0 1 {name=l158 sig_type=std_logic lab=vss}
+C {nand2.sym} 3500 900 0 0 {name=xhbxb wn=0.5u wp=1u lnmos=0.6u lpmos=0.5u}
 N 3440 880 3420 880 {lab=hb}
-C {lab_pin.sym} 3420 880 0 0 {name=l161 sig_type=std_logic lab=hb}
-N 3440 920 3420 920 {lab=hb35}
-C {lab_pin.sym} 3420 920 0 0 {name=l162 sig_type=std_logic lab=hb35}
-N 3560 900 3580 900 {lab=hdo}
-C {lab_pin.sym} 3580 900 0 1 {name=l163 sig_type=std_logic lab=hdo}
+C {lab_pin.sym} 3420 880 0 0 {name=l159 sig_type=std_logic lab=hb}
+N 3440 920 3420 920 {lab=hb1s}
+C {lab_pin.sym} 3420 920 0 0 {name=l160 sig_type=std_logic lab=hb1s}
+N 3560 900 3580 900 {lab=hbxb}
+C {lab_pin.sym} 3580 900 0 1 {name=l161 sig_type=std_logic lab=hbxb}
 N 3500 840 3500 820 {lab=vdd}
-C {lab_pin.sym} 3500 820 0 1 {name=l164 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3500 820 0 1 {name=l162 sig_type=std_logic lab=vdd}
 N 3500 960 3500 980 {lab=vss}
-C {lab_pin.sym} 3500 980 0 1 {name=l165 sig_type=std_logic lab=vss}
-C {inverter.sym} 3750 900 0 0 {name=xhb6b drive=1 wn=1u wp=2u lnmos=0.6u lpmos=0.5u}
-N 3690 900 3670 900 {lab=hb6}
-C {lab_pin.sym} 3670 900 0 0 {name=l166 sig_type=std_logic lab=hb6}
-N 3810 900 3830 900 {lab=hb6b}
-C {lab_pin.sym} 3830 900 0 1 {name=l167 sig_type=std_logic lab=hb6b}
+C {lab_pin.sym} 3500 980 0 1 {name=l163 sig_type=std_logic lab=vss}
+C {inverter.sym} 3750 900 0 0 {name=xhbx drive=1 wn=0.5u wp=1u lnmos=0.6u lpmos=0.5u}
+N 3690 900 3670 900 {lab=hbxb}
+C {lab_pin.sym} 3670 900 0 0 {name=l164 sig_type=std_logic lab=hbxb}
+N 3810 900 3830 900 {lab=hbx}
+C {lab_pin.sym} 3830 900 0 1 {name=l165 sig_type=std_logic lab=hbx}
 N 3750 860 3750 840 {lab=vdd}
-C {lab_pin.sym} 3750 840 0 1 {name=l168 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3750 840 0 1 {name=l166 sig_type=std_logic lab=vdd}
 N 3750 940 3750 960 {lab=vss}
-C {lab_pin.sym} 3750 960 0 1 {name=l169 sig_type=std_logic lab=vss}
-C {nor2.sym} 4000 900 0 0 {name=xsb wn=2u wp=4u lnmos=0.6u lpmos=0.5u}
-N 3940 880 3920 880 {lab=hb}
-C {lab_pin.sym} 3920 880 0 0 {name=l170 sig_type=std_logic lab=hb}
-N 3940 920 3920 920 {lab=hb6b}
-C {lab_pin.sym} 3920 920 0 0 {name=l171 sig_type=std_logic lab=hb6b}
-N 4060 900 4080 900 {lab=sb}
-C {lab_pin.sym} 4080 900 0 1 {name=l172 sig_type=std_logic lab=sb}
+C {lab_pin.sym} 3750 960 0 1 {name=l167 sig_type=std_logic lab=vss}
+C {nand2.sym} 4000 900 0 0 {name=xvs2 wn=1u wp=2u lnmos=0.6u lpmos=0.5u}
+N 3940 880 3920 880 {lab=hbx}
+C {lab_pin.sym} 3920 880 0 0 {name=l168 sig_type=std_logic lab=hbx}
+N 3940 920 3920 920 {lab=vs1}
+C {lab_pin.sym} 3920 920 0 0 {name=l169 sig_type=std_logic lab=vs1}
+N 4060 900 4080 900 {lab=vs2}
+C {lab_pin.sym} 4080 900 0 1 {name=l170 sig_type=std_logic lab=vs2}
 N 4000 840 4000 820 {lab=vdd}
-C {lab_pin.sym} 4000 820 0 1 {name=l173 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4000 820 0 1 {name=l171 sig_type=std_logic lab=vdd}
 N 4000 960 4000 980 {lab=vss}
-C {lab_pin.sym} 4000 980 0 1 {name=l174 sig_type=std_logic lab=vss}
-C {inverter.sym} 4250 900 0 0 {name=xs drive=4 wn=1u wp=2u lnmos=0.6u lpmos=0.5u}
-N 4190 900 4170 900 {lab=sb}
-C {lab_pin.sym} 4170 900 0 0 {name=l175 sig_type=std_logic lab=sb}
-N 4310 900 4330 900 {lab=s}
-C {lab_pin.sym} 4330 900 0 1 {name=l176 sig_type=std_logic lab=s}
+C {lab_pin.sym} 4000 980 0 1 {name=l172 sig_type=std_logic lab=vss}
+C {inverter.sym} 4250 900 0 0 {name=xvs2b drive=1 wn=1u wp=2u lnmos=0.6u lpmos=0.5u}
+N 4190 900 4170 900 {lab=vs2}
+C {lab_pin.sym} 4170 900 0 0 {name=l173 sig_type=std_logic lab=vs2}
+N 4310 900 4330 900 {lab=vs2b}
+C {lab_pin.sym} 4330 900 0 1 {name=l174 sig_type=std_logic lab=vs2b}
 N 4250 860 4250 840 {lab=vdd}
-C {lab_pin.sym} 4250 840 0 1 {name=l177 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4250 840 0 1 {name=l175 sig_type=std_logic lab=vdd}
 N 4250 940 4250 960 {lab=vss}
-C {lab_pin.sym} 4250 960 0 1 {name=l178 sig_type=std_logic lab=vss}
-C {nand2.sym} 4500 900 0 0 {name=xk wn=1u wp=2u lnmos=0.6u lpmos=0.5u}
-N 4440 880 4420 880 {lab=h}
-C {lab_pin.sym} 4420 880 0 0 {name=l179 sig_type=std_logic lab=h}
-N 4440 920 4420 920 {lab=hb3}
-C {lab_pin.sym} 4420 920 0 0 {name=l180 sig_type=std_logic lab=hb3}
-N 4560 900 4580 900 {lab=k}
-C {lab_pin.sym} 4580 900 0 1 {name=l181 sig_type=std_logic lab=k}
+C {lab_pin.sym} 4250 960 0 1 {name=l176 sig_type=std_logic lab=vss}
+C {nor2.sym} 4500 900 0 0 {name=xhdo wn=1u wp=2u lnmos=0.6u lpmos=0.5u}
+N 4440 880 4420 880 {lab=hb}
+C {lab_pin.sym} 4420 880 0 0 {name=l177 sig_type=std_logic lab=hb}
+N 4440 920 4420 920 {lab=hb35s}
+C {lab_pin.sym} 4420 920 0 0 {name=l178 sig_type=std_logic lab=hb35s}
+N 4560 900 4580 900 {lab=hdo}
+C {lab_pin.sym} 4580 900 0 1 {name=l179 sig_type=std_logic lab=hdo}
 N 4500 840 4500 820 {lab=vdd}
-C {lab_pin.sym} 4500 820 0 1 {name=l182 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4500 820 0 1 {name=l180 sig_type=std_logic lab=vdd}
 N 4500 960 4500 980 {lab=vss}
-C {lab_pin.sym} 4500 980 0 1 {name=l183 sig_type=std_logic lab=vss}
-C {nand2.sym} 4750 900 0 0 {name=xr wn=1u wp=2u lnmos=0.6u lpmos=0.5u}
-N 4690 880 4670 880 {lab=mpxg}
-C {lab_pin.sym} 4670 880 0 0 {name=l184 sig_type=std_logic lab=mpxg}
-N 4690 920 4670 920 {lab=vs2b}
-C {lab_pin.sym} 4670 920 0 0 {name=l185 sig_type=std_logic lab=vs2b}
-N 4810 900 4830 900 {lab=r}
-C {lab_pin.sym} 4830 900 0 1 {name=l186 sig_type=std_logic lab=r}
-N 4750 840 4750 820 {lab=vdd}
-C {lab_pin.sym} 4750 820 0 1 {name=l187 sig_type=std_logic lab=vdd}
-N 4750 960 4750 980 {lab=vss}
-C {lab_pin.sym} 4750 980 0 1 {name=l188 sig_type=std_logic lab=vss}
-C {nand2.sym} 5000 900 0 0 {name=xmbg wn=1u wp=2u lnmos=0.6u lpmos=0.5u}
-N 4940 880 4920 880 {lab=k}
-C {lab_pin.sym} 4920 880 0 0 {name=l189 sig_type=std_logic lab=k}
-N 4940 920 4920 920 {lab=r}
-C {lab_pin.sym} 4920 920 0 0 {name=l190 sig_type=std_logic lab=r}
-N 5060 900 5080 900 {lab=mbg}
-C {lab_pin.sym} 5080 900 0 1 {name=l191 sig_type=std_logic lab=mbg}
-N 5000 840 5000 820 {lab=vdd}
-C {lab_pin.sym} 5000 820 0 1 {name=l192 sig_type=std_logic lab=vdd}
-N 5000 960 5000 980 {lab=vss}
-C {lab_pin.sym} 5000 980 0 1 {name=l193 sig_type=std_logic lab=vss}
-C {nor2.sym} 5250 900 0 0 {name=xhdm wn=1u wp=2u lnmos=0.6u lpmos=0.5u}
-N 5190 880 5170 880 {lab=mbg}
-C {lab_pin.sym} 5170 880 0 0 {name=l194 sig_type=std_logic lab=mbg}
-N 5190 920 5170 920 {lab=hbx}
-C {lab_pin.sym} 5170 920 0 0 {name=l195 sig_type=std_logic lab=hbx}
-N 5310 900 5330 900 {lab=hdm}
-C {lab_pin.sym} 5330 900 0 1 {name=l196 sig_type=std_logic lab=hdm}
+C {lab_pin.sym} 4500 980 0 1 {name=l181 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 4750 900 0 0 {name=Chdo
+model=cap_cmim
+w=2.6u
+l=2.6u
+m=1
+spiceprefix=X
+}
+N 4750 870 4750 850 {lab=hdo}
+C {lab_pin.sym} 4750 850 0 1 {name=l182 sig_type=std_logic lab=hdo}
+N 4750 930 4750 950 {lab=vss}
+C {lab_pin.sym} 4750 950 0 1 {name=l183 sig_type=std_logic lab=vss}
+C {inverter.sym} 5000 900 0 0 {name=xhb6b drive=1 wn=1u wp=2u lnmos=0.6u lpmos=0.5u}
+N 4940 900 4920 900 {lab=hb6}
+C {lab_pin.sym} 4920 900 0 0 {name=l184 sig_type=std_logic lab=hb6}
+N 5060 900 5080 900 {lab=hb6b}
+C {lab_pin.sym} 5080 900 0 1 {name=l185 sig_type=std_logic lab=hb6b}
+N 5000 860 5000 840 {lab=vdd}
+C {lab_pin.sym} 5000 840 0 1 {name=l186 sig_type=std_logic lab=vdd}
+N 5000 940 5000 960 {lab=vss}
+C {lab_pin.sym} 5000 960 0 1 {name=l187 sig_type=std_logic lab=vss}
+C {nor2.sym} 5250 900 0 0 {name=xsb wn=2u wp=4u lnmos=0.6u lpmos=0.5u}
+N 5190 880 5170 880 {lab=hb6b}
+C {lab_pin.sym} 5170 880 0 0 {name=l188 sig_type=std_logic lab=hb6b}
+N 5190 920 5170 920 {lab=hb}
+C {lab_pin.sym} 5170 920 0 0 {name=l189 sig_type=std_logic lab=hb}
+N 5310 900 5330 900 {lab=sb}
+C {lab_pin.sym} 5330 900 0 1 {name=l190 sig_type=std_logic lab=sb}
 N 5250 840 5250 820 {lab=vdd}
-C {lab_pin.sym} 5250 820 0 1 {name=l197 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5250 820 0 1 {name=l191 sig_type=std_logic lab=vdd}
 N 5250 960 5250 980 {lab=vss}
-C {lab_pin.sym} 5250 980 0 1 {name=l198 sig_type=std_logic lab=vss}
-C {nor2.sym} 5500 900 0 0 {name=xqb wn=1u wp=2u lnmos=0.6u lpmos=0.5u}
-N 5440 880 5420 880 {lab=vs2b}
-C {lab_pin.sym} 5420 880 0 0 {name=l199 sig_type=std_logic lab=vs2b}
-N 5440 920 5420 920 {lab=h}
-C {lab_pin.sym} 5420 920 0 0 {name=l200 sig_type=std_logic lab=h}
-N 5560 900 5580 900 {lab=qb}
-C {lab_pin.sym} 5580 900 0 1 {name=l201 sig_type=std_logic lab=qb}
-N 5500 840 5500 820 {lab=vdd}
-C {lab_pin.sym} 5500 820 0 1 {name=l202 sig_type=std_logic lab=vdd}
-N 5500 960 5500 980 {lab=vss}
-C {lab_pin.sym} 5500 980 0 1 {name=l203 sig_type=std_logic lab=vss}
-C {nor2.sym} 5750 900 0 0 {name=xmpxg wn=1u wp=2u lnmos=0.6u lpmos=0.5u}
-N 5690 880 5670 880 {lab=hdm}
-C {lab_pin.sym} 5670 880 0 0 {name=l204 sig_type=std_logic lab=hdm}
-N 5690 920 5670 920 {lab=qb}
-C {lab_pin.sym} 5670 920 0 0 {name=l205 sig_type=std_logic lab=qb}
-N 5810 900 5830 900 {lab=mpxg}
-C {lab_pin.sym} 5830 900 0 1 {name=l206 sig_type=std_logic lab=mpxg}
+C {lab_pin.sym} 5250 980 0 1 {name=l192 sig_type=std_logic lab=vss}
+C {inverter.sym} 5500 900 0 0 {name=xs drive=4 wn=1u wp=2u lnmos=0.6u lpmos=0.5u}
+N 5440 900 5420 900 {lab=sb}
+C {lab_pin.sym} 5420 900 0 0 {name=l193 sig_type=std_logic lab=sb}
+N 5560 900 5580 900 {lab=s}
+C {lab_pin.sym} 5580 900 0 1 {name=l194 sig_type=std_logic lab=s}
+N 5500 860 5500 840 {lab=vdd}
+C {lab_pin.sym} 5500 840 0 1 {name=l195 sig_type=std_logic lab=vdd}
+N 5500 940 5500 960 {lab=vss}
+C {lab_pin.sym} 5500 960 0 1 {name=l196 sig_type=std_logic lab=vss}
+C {nand2.sym} 5750 900 0 0 {name=xk wn=1u wp=2u lnmos=0.6u lpmos=0.5u}
+N 5690 880 5670 880 {lab=hb3}
+C {lab_pin.sym} 5670 880 0 0 {name=l197 sig_type=std_logic lab=hb3}
+N 5690 920 5670 920 {lab=h}
+C {lab_pin.sym} 5670 920 0 0 {name=l198 sig_type=std_logic lab=h}
+N 5810 900 5830 900 {lab=k}
+C {lab_pin.sym} 5830 900 0 1 {name=l199 sig_type=std_logic lab=k}
 N 5750 840 5750 820 {lab=vdd}
-C {lab_pin.sym} 5750 820 0 1 {name=l207 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5750 820 0 1 {name=l200 sig_type=std_logic lab=vdd}
 N 5750 960 5750 980 {lab=vss}
-C {lab_pin.sym} 5750 980 0 1 {name=l208 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5750 980 0 1 {name=l201 sig_type=std_logic lab=vss}
+C {nand2.sym} 6000 900 0 0 {name=xr wn=1u wp=2u lnmos=0.6u lpmos=0.5u}
+N 5940 880 5920 880 {lab=vs2b}
+C {lab_pin.sym} 5920 880 0 0 {name=l202 sig_type=std_logic lab=vs2b}
+N 5940 920 5920 920 {lab=mpxg}
+C {lab_pin.sym} 5920 920 0 0 {name=l203 sig_type=std_logic lab=mpxg}
+N 6060 900 6080 900 {lab=r}
+C {lab_pin.sym} 6080 900 0 1 {name=l204 sig_type=std_logic lab=r}
+N 6000 840 6000 820 {lab=vdd}
+C {lab_pin.sym} 6000 820 0 1 {name=l205 sig_type=std_logic lab=vdd}
+N 6000 960 6000 980 {lab=vss}
+C {lab_pin.sym} 6000 980 0 1 {name=l206 sig_type=std_logic lab=vss}
+C {nand2.sym} 6250 900 0 0 {name=xmbg wn=1u wp=2u lnmos=0.6u lpmos=0.5u}
+N 6190 880 6170 880 {lab=r}
+C {lab_pin.sym} 6170 880 0 0 {name=l207 sig_type=std_logic lab=r}
+N 6190 920 6170 920 {lab=k}
+C {lab_pin.sym} 6170 920 0 0 {name=l208 sig_type=std_logic lab=k}
+N 6310 900 6330 900 {lab=mbg}
+C {lab_pin.sym} 6330 900 0 1 {name=l209 sig_type=std_logic lab=mbg}
+N 6250 840 6250 820 {lab=vdd}
+C {lab_pin.sym} 6250 820 0 1 {name=l210 sig_type=std_logic lab=vdd}
+N 6250 960 6250 980 {lab=vss}
+C {lab_pin.sym} 6250 980 0 1 {name=l211 sig_type=std_logic lab=vss}
+C {nor2.sym} 6500 900 0 0 {name=xhdm wn=1u wp=2u lnmos=0.6u lpmos=0.5u}
+N 6440 880 6420 880 {lab=hbx}
+C {lab_pin.sym} 6420 880 0 0 {name=l212 sig_type=std_logic lab=hbx}
+N 6440 920 6420 920 {lab=mbg}
+C {lab_pin.sym} 6420 920 0 0 {name=l213 sig_type=std_logic lab=mbg}
+N 6560 900 6580 900 {lab=hdm}
+C {lab_pin.sym} 6580 900 0 1 {name=l214 sig_type=std_logic lab=hdm}
+N 6500 840 6500 820 {lab=vdd}
+C {lab_pin.sym} 6500 820 0 1 {name=l215 sig_type=std_logic lab=vdd}
+N 6500 960 6500 980 {lab=vss}
+C {lab_pin.sym} 6500 980 0 1 {name=l216 sig_type=std_logic lab=vss}
+C {nor2.sym} 6750 900 0 0 {name=xqb wn=1u wp=2u lnmos=0.6u lpmos=0.5u}
+N 6690 880 6670 880 {lab=vs2b}
+C {lab_pin.sym} 6670 880 0 0 {name=l217 sig_type=std_logic lab=vs2b}
+N 6690 920 6670 920 {lab=h}
+C {lab_pin.sym} 6670 920 0 0 {name=l218 sig_type=std_logic lab=h}
+N 6810 900 6830 900 {lab=qb}
+C {lab_pin.sym} 6830 900 0 1 {name=l219 sig_type=std_logic lab=qb}
+N 6750 840 6750 820 {lab=vdd}
+C {lab_pin.sym} 6750 820 0 1 {name=l220 sig_type=std_logic lab=vdd}
+N 6750 960 6750 980 {lab=vss}
+C {lab_pin.sym} 6750 980 0 1 {name=l221 sig_type=std_logic lab=vss}
+C {nor2.sym} 7000 900 0 0 {name=xmpxg wn=1u wp=2u lnmos=0.6u lpmos=0.5u}
+N 6940 880 6920 880 {lab=hdm}
+C {lab_pin.sym} 6920 880 0 0 {name=l222 sig_type=std_logic lab=hdm}
+N 6940 920 6920 920 {lab=qb}
+C {lab_pin.sym} 6920 920 0 0 {name=l223 sig_type=std_logic lab=qb}
+N 7060 900 7080 900 {lab=mpxg}
+C {lab_pin.sym} 7080 900 0 1 {name=l224 sig_type=std_logic lab=mpxg}
+N 7000 840 7000 820 {lab=vdd}
+C {lab_pin.sym} 7000 820 0 1 {name=l225 sig_type=std_logic lab=vdd}
+N 7000 960 7000 980 {lab=vss}
+C {lab_pin.sym} 7000 980 0 1 {name=l226 sig_type=std_logic lab=vss}

@@ -81,7 +81,9 @@ BOOTSTRAP = [
     mos("pmos", "MPxs", "nx", "vs2", "x", "vdd", 0.5, 0.5),
     cap("Cnx", "nx", "vss", 1.8),
     mos("nmos", "MNx", "nx", "z", "b", "vss", 1, 0.6),
-    mos("nmos", "Mb", "x", "mbg", "b", "vss", 2, 0.6),
+    # Keep Mb at 1 um: its channel charge lands on x when it turns off at hd, before MPx takes x,
+    # and at 2 um it drove x to -0.22 V
+    mos("nmos", "Mb", "x", "mbg", "b", "vss", 1, 0.6),
     mos("pmos", "MPx", "x", "mpxg", "vdd", "vdd", 2, 0.5),
     mos("pmos", "MPtb", "z", "x", "t", "t", 3, 0.5),
     mos("nmos", "MNtb", "z", "x", "b", "vss", 0.5, 0.6),
@@ -91,7 +93,9 @@ BOOTSTRAP = [
 GATE = [
     mos("nmos", "MNcas", "g", "x", "m", "vss", 4, 0.6),
     mos("nmos", "MNoff", "m", "hdo", "vss", "vss", 2, 0.6),
-    cap("Cm", "m", "vss", 4.4),
+    # m rides above VDD once MPclamp is off, lifted again when x turns MNcas on, so it carries
+    # about 60 fF
+    cap("Cm", "m", "vss", 6.3),
     mos("pmos", "MPclamp", "m", "vs2", "vdd", "vdd", 1, 0.5),
     mos("pmos", "Ma", "p", "vs1", "vdd", "vdd", 2, 0.5),
     mos("pmos", "Mblk", "g", "z", "p", "t", 1, 0.5),
@@ -105,13 +109,16 @@ GATE = [
 CONTROL = [
     # hold and its complement, enable in the first gate that clk enters
     inverter("xenb", "en", "enb"),
-    cell("nor2", "xhb", {"a": "enb", "b": "clk", "y": "hb"}, "wn=2u wp=4u lnmos=0.6u lpmos=0.5u"),
+    # Its pmos devices are 4 um, not 8 um: the channel of the clk pmos lands on hb when the clock
+    # rises, and at 8 um it lifted hb to 3.59 V at sf_hot
+    cell("nor2", "xhb", {"a": "enb", "b": "clk", "y": "hb"}, "wn=2u wp=2u lnmos=0.6u lpmos=0.5u"),
     inverter("xh", "hb", "h"),
 
     # pre-charge end from the sensed gate
     inverter("xgsb", "gs", "gsb"),
     delay("xgd", "gs", "gd", DELAY_LONG),
-    gate2("or2", "xvs1", "h", "gd", "vs1"),
+    # gd, which rises last, is next to vdd, so the series node never floats above vdd when h rises
+    gate2("or2", "xvs1", "gd", "h", "vs1"),
 
     # delay chain on hb, tapped for hbx, hd, hdo and s
     delay("xhb1", "hb", "hb1", DELAY_SHORT),
@@ -119,41 +126,80 @@ CONTROL = [
     delay("xhb35", "hb3", "hb35", DELAY_SHORT),
     delay("xhb6", "hb35", "hb6", DELAY_LONG),
 
+    # Buffer the delay taps that enter a two-input gate, because the gate's series device kicks a
+    # weak delay output 0.5 V past the rail when the other input switches
+    inverter("xhb1i", "hb1", "hb1n"),
+    inverter("xhb1s", "hb1n", "hb1s"),
+    inverter("xhb35i", "hb35", "hb35n"),
+    inverter("xhb35s", "hb35n", "hb35s"),
+
     # Slow the hbx inverter, so that VS2 rises after Mbp has opened at the hold edge
-    gate2("nand2", "xhbxb", "hb", "hb1", "hbxb"),
-    cell("inverter", "xhbx", {"a": "hbxb", "y": "hbx"}, "drive=1 wn=1u wp=2u lnmos=1.2u lpmos=1u"),
+    # Keep this NAND small: its series device next to the output is on hb1s, and its channel kicked
+    # hb1s 0.28 V above VDD at 1 um
+    cell("nand2", "xhbxb", {"a": "hb", "b": "hb1s", "y": "hbxb"}, "wn=0.5u wp=1u lnmos=0.6u lpmos=0.5u"),
+    # It is narrow rather than long: a long channel dumped its charge into hbx and drove it to
+    # -0.29 V
+    cell("inverter", "xhbx", {"a": "hbxb", "y": "hbx"}, "drive=1 wn=0.5u wp=1u lnmos=0.6u lpmos=0.5u"),
     gate2("nand2", "xvs2", "hbx", "vs1", "vs2"),
     inverter("xvs2b", "vs2", "vs2b"),
 
     # hdo, the late hold of MNoff
-    gate2("nor2", "xhdo", "hb", "hb35", "hdo"),
+    gate2("nor2", "xhdo", "hb", "hb35s", "hdo"),
+    # Load hdo, so that the fall of hb35s does not pull MNoff's gate below ground while m is
+    # above VDD
+    cap("Chdo", "hdo", "vss", 2.6),
 
     # bottom-plate switch, open for the first taps of hold
     inverter("xhb6b", "hb6", "hb6b"),
-    cell("nor2", "xsb", {"a": "hb", "b": "hb6b", "y": "sb"}, "wn=2u wp=4u lnmos=0.6u lpmos=0.5u"),
+    cell("nor2", "xsb", {"a": "hb6b", "b": "hb", "y": "sb"}, "wn=2u wp=4u lnmos=0.6u lpmos=0.5u"),
     cell("inverter", "xs", {"a": "sb", "y": "s"}, "drive=4 " + LOGIC),
 
     # Mb: NOT VS2 OR (h AND NOT hd), where k is low from the hold edge until hd. Its track term
-    # waits for MPx's gate, so that Mb turns on only after MPx is off.
-    gate2("nand2", "xk", "h", "hb3", "k"),
-    gate2("nand2", "xr", "mpxg", "vs2b", "r"),
-    gate2("nand2", "xmbg", "k", "r", "mbg"),
+    # waits for MPx's gate, so that Mb turns on only after MPx is off. In each NAND the input that
+    # falls last is on the device next to the output, and in each NOR the input that rises last,
+    # so that no series node is left floating when the device next to the rail turns off; such a
+    # node was pumped 0.4 V past the rail and put 3.7 V on the device above it.
+    gate2("nand2", "xk", "hb3", "h", "k"),
+    gate2("nand2", "xr", "vs2b", "mpxg", "r"),
+    gate2("nand2", "xmbg", "r", "k", "mbg"),
 
     # MPx: on in pre-charge and from hd. Its hd term is taken from Mb's gate (hdm), so that Mb
     # is off before MPx turns on, and it is gated by hbx rather than hb, so that x stays driven
     # while h falls at the start of track.
-    gate2("nor2", "xhdm", "mbg", "hbx", "hdm"),
+    gate2("nor2", "xhdm", "hbx", "mbg", "hdm"),
     gate2("nor2", "xqb", "vs2b", "h", "qb"),
     gate2("nor2", "xmpxg", "hdm", "qb", "mpxg"),
 ]
 
-NOTE = ("Written by track_hold_sch.py: edit that script and run it again. "
+NOTES = {"track_hold": ("Written by track_hold_sch.py: edit that script and run it again. "
         "Bootstrapped switch with pre-charge (Ma, Mblk), bottom-plate sampling (Mbp) and the interlocks of "
         "rules 1 to 10. MS is cut off by the two-step turn-off of rule 5 (MNbot grounds b, then MNoff on hdo "
         "finishes g through MNcas). The one-fall cut-off of rule 11, with its pull device, domain latch and "
         "MPcon's own gate node, is left for a later issue, so MPcon's gate is x. "
         "hd is h AND (h delayed by hb1 and hb3); it appears as k (Mb) and hdm (MPx). "
-        "The transmission gate (MTGn on hb, MTGp on h) opens 0.1 ns before Mbp at tt, and VS2 rises 0.3 ns after it.")
+        "The transmission gate (MTGn on hb, MTGp on h) opens 0.1 ns before Mbp at tt, and VS2 rises 0.3 ns after it."),
+    "track_hold_conv": (
+        "Written by track_hold_sch.py: edit that script and run it again. "
+        "Conventional bootstrapped switch of Fig. 2 of the reference, for comparison with track_hold: the same "
+        "ports, devices, sizes and logic, without the pre-charge device Ma, its blocking device Mblk, the "
+        "capacitor on p and the gate feedback (MNsense, its keeper and the delay to VS1). VS2 is NOT hbx, so "
+        "the bootstrap starts when hbx rises, with g starting from 0 V."),
+}
+
+
+# Pre-charge devices and gate feedback that the conventional switch leaves out
+PRECHARGE_ONLY = {"Ma", "Mblk", "Cp", "MNsense", "MPkeep", "xgsb", "xgd", "xvs1", "xvs2"}
+
+
+def groups(cell):
+    """The instance groups of cell: the pre-charged switch, or the conventional one without Ma."""
+    if cell == "track_hold":
+        return [SAMPLING, BOOTSTRAP, GATE, CONTROL]
+    if cell != "track_hold_conv":
+        raise ValueError(f"unknown cell {cell}")
+    kept = [[entry for entry in group if entry[1] not in PRECHARGE_ONLY] for group in (SAMPLING, BOOTSTRAP, GATE, CONTROL)]
+    kept[3].append(inverter("xvs2", "hbx", "vs2"))
+    return kept
 
 
 def stub(pin):
@@ -164,9 +210,9 @@ def stub(pin):
     return dx + (20 if dx > 0 else -20), dy
 
 
-def schematic():
+def schematic(cell="track_hold"):
     lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
-             f"T {{{NOTE}}} -400 -700 0 0 0.3 0.3 {{}}"]
+             f"T {{{NOTES[cell]}}} -400 -700 0 0 0.3 0.3 {{}}"]
     labels = 0
 
     # place the ports
@@ -174,8 +220,7 @@ def schematic():
         lines.append(f"C {{{kind}.sym}} -400 {-500 + 20 * index} 0 0 {{name=p{index + 1} lab={port}}}")
 
     # place the instances on a grid, each pin wired to a named label
-    groups = [SAMPLING, BOOTSTRAP, GATE, CONTROL]
-    for row, group in enumerate(groups):
+    for row, group in enumerate(groups(cell)):
         for column, (kind, name, nets, params) in enumerate(group):
             x, y = 250 * column, 300 * row
             pins = PINS[PIN_SET.get(kind, kind)]
@@ -193,11 +238,13 @@ def schematic():
 
 
 def main():
-    parser = argparse.ArgumentParser(description="write xschem/track_hold.sch")
-    parser.add_argument("--output", default=str(HERE / "track_hold.sch"))
+    parser = argparse.ArgumentParser(description="write xschem/track_hold.sch and xschem/track_hold_conv.sch")
+    parser.add_argument("--folder", default=str(HERE))
     args = parser.parse_args()
-    Path(args.output).write_text(schematic())
-    print(f"wrote {args.output}")
+    for cell in NOTES:
+        path = Path(args.folder) / f"{cell}.sch"
+        path.write_text(schematic(cell))
+        print(f"wrote {path}")
 
 
 if __name__ == "__main__":
