@@ -19,6 +19,11 @@ KIT_LEAF = re.compile(r"sg13_\w+|npn13g2\w*|pnpmpa|rsil|rppd|rhigh|cap_\w*cmim|r
 
 STRESS_LIMIT_V = 3.6
 RATED_V = 3.3
+
+# A device on the 3.3 V rails sits at the rating, a few microvolts over it in the solution, so
+# the time above the rating and the list of devices above it count only excess past 1 mV.
+# v_rated_max_v is the peak itself.
+RATED_RESOLUTION_V = 1e-3
 MAX_STEP_S = 10e-12
 CHUNK_CHARACTERS = 1 << 25
 
@@ -401,7 +406,7 @@ def measure(devices, time, voltages):
                     (sign * (pins["b"] - pins["s"]), device.name, "source junction")]
 
         largest = np.maximum(np.maximum(vgs, vgd), vds)
-        rated.append((device.name, float(largest.max()), time_above(largest, time, RATED_V)))
+        rated.append((device.name, float(largest.max()), time_above(largest, time, RATED_V + RATED_RESOLUTION_V)))
 
     figures = {"vgs": peak(gate, time), "vds": peak(drain, time), "forward": peak(forward, time)}
     longest = max(rated, key=lambda entry: entry[2])
@@ -438,7 +443,7 @@ def report(devices, others, time, largest_step, figures, rated, longest, over_vd
         lines.append(f"# t_above_rated_ns: no device above {RATED_V} V")
 
     # list devices above the rating and past the stress limit
-    above = [entry for entry in rated if exceeds(entry[1], RATED_V)]
+    above = [entry for entry in rated if exceeds(entry[1], RATED_V + RATED_RESOLUTION_V)]
     for name, value, seconds in sorted(above, key=lambda entry: -entry[1]):
         lines.append(f"# above {RATED_V} V: {name} peak {value:.4f} V for {seconds * 1e9:.4f} ns")
     past = [entry[0] for entry in rated if exceeds(entry[1], STRESS_LIMIT_V)]
@@ -453,7 +458,41 @@ def report(devices, others, time, largest_step, figures, rated, longest, over_vd
     return lines
 
 
-def run(raw, netlists, p_nodes=(), vdd_node="vdd"):
+def window(time, voltages, start, stop):
+    """The points from start up to (not including) stop."""
+    mask = (time >= start) & (time < stop)
+    if np.count_nonzero(mask) < 2:
+        raise StressError(f"the window {start * 1e9:.4f} ns to {stop * 1e9:.4f} ns holds fewer than two time points")
+    return time[mask], {node: wave[mask] for node, wave in voltages.items()}
+
+
+def judge(devices, others, time, voltages, largest_step, p_nodes, vdd_node):
+    figures, rated, longest = measure(devices, time, voltages)
+    over_vdd = p_over_vdd(voltages, time, p_nodes, vdd_node) if p_nodes else None
+    return report(devices, others, time, largest_step, figures, rated, longest, over_vdd)
+
+
+def prefixed(lines, prefix):
+    """Report lines with each figure and its notes renamed prefix + name."""
+    out = []
+    for line in lines:
+        if line.startswith(("# sg13_hv devices", "# other kit devices")):
+            continue
+        out.append("# " + prefix + line[2:] if line.startswith("# ") else prefix + line)
+    return out
+
+
+def device_nodes(netlists, p_nodes=(), vdd_node="vdd"):
+    """Every node that a device pin, a p node or the supply sits on, ground left out, in a stable order."""
+    devices, _ = flatten(read_netlist(netlists))
+    nodes = {node for device in devices for node in device.nodes.values()}
+    if p_nodes:
+        nodes |= {node.lower() for node in (*p_nodes, vdd_node)}
+    return sorted(nodes - GROUND)
+
+
+def run(raw, netlists, p_nodes=(), vdd_node="vdd", split=None):
+    """Report lines; with split, the part before split as is and the rest with the prefix step_."""
     devices, others = flatten(read_netlist(netlists))
     p_nodes, vdd_node = [node.lower() for node in p_nodes], vdd_node.lower()
     wanted = {node for device in devices for node in device.nodes.values()}
@@ -461,9 +500,15 @@ def run(raw, netlists, p_nodes=(), vdd_node="vdd"):
         wanted |= {*p_nodes, vdd_node}
     time, voltages = read_raw(raw, wanted)
     largest_step = check_steps(time)
-    figures, rated, longest = measure(devices, time, voltages)
-    over_vdd = p_over_vdd(voltages, time, p_nodes, vdd_node) if p_nodes else None
-    return report(devices, others, time, largest_step, figures, rated, longest, over_vdd)
+    if split is None:
+        return judge(devices, others, time, voltages, largest_step, p_nodes, vdd_node)
+    if not time[0] < split < time[-1]:
+        raise StressError(f"split at {split * 1e9:.4f} ns lies outside the run, {time[0] * 1e9:.4f} ns to {time[-1] * 1e9:.4f} ns")
+    before = window(time, voltages, time[0], split)
+    after = window(time, voltages, split, np.inf)
+    lines = judge(devices, others, *before, largest_step, p_nodes, vdd_node)
+    lines.append(f"# from {split * 1e9:.4f} ns on, figures with the prefix step_")
+    return lines + prefixed(judge(devices, others, *after, largest_step, p_nodes, vdd_node), "step_")
 
 
 def main(argv=None):
@@ -473,10 +518,12 @@ def main(argv=None):
                         help="hierarchical node p of a block instance, e.g. xdut.p; its largest excess over the vdd node is "
                              "printed as p_over_vdd_v (repeat for several instances; the largest is printed)")
     parser.add_argument("--vdd-node", default="vdd", help="supply node for p_over_vdd_v (default vdd)")
+    parser.add_argument("--split", type=float, default=None,
+                        help="time in seconds; the figures of the run from there on are printed again with the prefix step_")
     parser.add_argument("netlists", nargs="+", help="netlists holding the top-level instances and every subcircuit below them")
     options = parser.parse_args(argv)
     try:
-        lines = run(options.raw, options.netlists, options.p_node, options.vdd_node)
+        lines = run(options.raw, options.netlists, options.p_node, options.vdd_node, options.split)
     except StressError as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1

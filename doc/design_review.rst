@@ -14,10 +14,13 @@ the bench, check or run that will show the case is handled. You should read
 the severity as the specification row that the case would fail, or as lost
 margin where it only narrows one. Rule numbers refer to the rules of the
 bootstrap circuit in the architecture (section Bootstrap circuit). The block
-itself is not built yet. Where a part that carries a row's test exists (the
-hand analysis, the logic and delay cells), the row says what it shows, and
-every other covering part is marked "Not built yet". A row is closed only
-when its covering test runs in sign-off and passes.
+exists as a schematic, with no layout yet. Where a part that carries a row's
+test exists (the hand analysis, the logic and delay cells, the schematic and
+its benches), the row says what it shows, and every other covering part is
+marked "Not built yet". The figures of the schematic benches are in the
+section Schematic of the block. A row is closed only when its covering test
+runs in sign-off and passes, on the extracted layout for a specification
+row.
 
 First review
 ------------
@@ -47,7 +50,8 @@ the review. They show that a fault exists but do not size the design.
        take their gates from VS2, and MNin, MNx and MPchg from ``z``.
      - The ``vgs`` bench of the track-and-hold schematic at 0.25 V and
        3.05 V, printing V(``g``) at the fall of VS2, and a phase table of
-       every device at both ends of the range. Not built yet.
+       every device at both ends of the range. Built; see Schematic of the
+       block.
    * - DR2
      - VS1 and VS2 switched on the same edge of ``gd``. The OR gate is one
        stage slower than the NAND, so Cboot was connected before Ma was off.
@@ -58,8 +62,8 @@ the review. They show that a fault exists but do not size the design.
      - VS2 is NAND(hb, VS1), so VS2 can fall only after VS1 has risen.
        Rule 2 keeps ``p`` below VDD + 0.3 V.
      - The largest V(``p``) minus VDD, printed by the ``stress`` bench with
-       ``benches/stress.py``. Not built yet. No specification row gates this
-       figure.
+       ``benches/stress.py``. Built; see Schematic of the block. No
+       specification row gates this figure.
    * - DR3
      - Near the top of the input range, MNcas saw 4.15 V to 4.5 V for about
        80 ps at every hold edge. It conducts only once the stack's middle
@@ -76,7 +80,7 @@ the review. They show that a fault exists but do not size the design.
        before MNoff conducts, and MPx releases ``x`` only with ``hd``.
        Stress is measured with time steps of 10 ps or less.
      - The ``stress`` bench with ``benches/stress.py`` at both ends of the
-       input range and every corner. Not built yet.
+       input range and every corner. Built; see Schematic of the block.
    * - DR4
      - With ``en`` low and the clock stopped low, VS1 = OR(clk, gd) was low,
        so Ma and Mblk drove ``g`` against MNcas and MNoff. The standby
@@ -85,7 +89,7 @@ the review. They show that a fault exists but do not size the design.
      - Every phase signal is derived from the internal hold ``h``, which is
        clk OR NOT en.
      - The ``standby`` bench with the clock stopped high and stopped low.
-       Not built yet. R2.2 adds a running clock.
+       R2.2 adds a running clock. Built; see Schematic of the block.
    * - DR5
      - After a long standby the first sample was off by -3.6 mV or +2.4 mV,
        against the 1 mV of the enable row. The charge lost from Cboot
@@ -97,7 +101,7 @@ the review. They show that a fault exists but do not size the design.
        enable bench steps ``en`` through four phases of the clock and prints
        the worst.
      - The ``enable`` bench at 0.25 V and 3.05 V with four phases of ``en``.
-       Not built yet.
+       Built; see Schematic of the block.
    * - DR6
      - The gate drive faults could not fail on a design that is not
        weakened. Bypassing the delay moved the gate drive by 4 mV to 24 mV.
@@ -118,8 +122,8 @@ the review. They show that a fault exists but do not size the design.
      - Blocks the gate stress row if Mb is an nmos.
      - Rule 3. ``x`` is driven in every phase. Mb may be a pmos gated by
        VS2.
-     - The ``stress`` bench, with ``x`` among the probed nets. Not built
-       yet.
+     - The ``stress`` bench, with ``x`` among the probed nets. Built; see
+       Schematic of the block.
    * - DR8
      - Eq. 13 left out the capacitance on ``t``, which is the n-well of the
        boosted pmos devices (about 14 fF for 12 µm by 10 µm), the junction
@@ -173,8 +177,8 @@ the review. They show that a fault exists but do not size the design.
      - Blocks the gate drive row.
      - Rule 5 forbids any discharge path of ``g`` that is gated by ``z``
        alone.
-     - The phase table and the ``vgs`` bench of the schematic. Not built
-       yet.
+     - The phase table and the ``vgs`` bench of the schematic. Built; see
+       Schematic of the block.
    * - DR12
      - With the hold capacitor tied to ground, the two-step turn-off of DR3
        lets MS turn off up to 1 ns later at low inputs than at high ones.
@@ -200,8 +204,8 @@ the review. They show that a fault exists but do not size the design.
        10 mV.
      - Narrows the gate drive margin and forward-biases a junction.
      - Rule 2. ``z`` must turn Mblk off before ``g`` passes VDD.
-     - The largest V(``p``) minus VDD in the ``stress`` bench. Not built
-       yet. No specification row gates this figure.
+     - The largest V(``p``) minus VDD in the ``stress`` bench. Built; see
+       Schematic of the block. No specification row gates this figure.
    * - DR14
      - ``x``, INVtb and MNx (gated by ``z`` since DR1) form a latch, because
        a low ``x`` makes ``z`` high, which keeps MNx on and ``x`` low. At
@@ -213,8 +217,8 @@ the review. They show that a fault exists but do not size the design.
      - Blocks the gate drive row at the slow corners.
      - Rule 3. MNx reaches ``b`` only through a pmos gated by VS2, which is
        off in hold.
-     - The ``vgs`` bench at every corner and both temperature ends. Not
-       built yet.
+     - The ``vgs`` bench at every corner and both temperature ends. Built;
+       see Schematic of the block.
 
 Second review
 -------------
@@ -566,8 +570,8 @@ are in the architecture, section Hand analysis.
      - Breaks rule 3.
      - Rule 3. The gate of Mb is NOT VS2 OR (h AND NOT hd), and at the
        start of track Mb turns on only after MPx is off.
-     - The ``stress`` bench, with ``x`` among the probed nets. Not built
-       yet.
+     - The ``stress`` bench, with ``x`` among the probed nets. Built; see
+       Schematic of the block.
    * - P6
      - With MNx next to ``x``, the middle node of the MNx stack floats in
        hold and is kicked, which puts 3.68 V across MNx.
@@ -642,6 +646,171 @@ repository and not run here. Three findings followed.
      - The ``active`` bench and the delay cell benches. The ``delay`` cell
        is built with 0.3 / 3 µm and 0.6 / 3 µm stages, and its delay, level
        and leakage rows pass. The ``active`` bench is not built yet.
+
+Schematic of the block
+----------------------
+
+``xschem/track_hold.sch`` is the first schematic of the block, with the
+project's transistor-level logic cells and the two-step turn-off of rule 5
+(rule 11 is not drawn yet). Its benches run in ``signoff/track_hold.toml``
+on the schematic at every locked corner. The figures below come from one
+run of ``signoff run signoff/track_hold.toml`` on 8 cores (9 min, 63 min of
+CPU), on the working tree that became commit COMMIT; that commit added
+only documents and tests to what was run. The gate drive ran at both
+temperature ends of each corner and in 30 mismatch samples at tt.
+
+.. list-table:: Figures of the first review's cases on the schematic
+   :header-rows: 1
+   :widths: 8 52 40
+
+   * - id
+     - figure at every locked corner
+     - worst
+   * - DR1
+     - Gate drive at vin 0.25 V and 3.05 V (``vgs``): tt 3.142 and
+       3.048 V, ss_cold 3.133 and 3.036 V, ff_hot 3.148 and 3.059 V,
+       sf_hot 3.124 and 3.025 V, fs_cold 3.155 and 3.068 V (the lower of
+       the two temperature ends). V(``g``) when VS2 falls: 3.308 V to
+       3.334 V. The states of every device in each phase are in
+       ``doc/phase_table.md`` (``make phases``).
+     - 3.025 V at sf_hot, 0.325 V above the row. The pre-charge reaches
+       VDD at every corner.
+   * - DR2, DR13
+     - V(``p``) minus VDD (``stress``): tt 0.212 V, ss_cold 0.228 V,
+       ff_hot 0.202 V, sf_hot 0.218 V, fs_cold 0.205 V, and 0.216 V to
+       0.248 V after the input step.
+     - 0.248 V at ss_cold after the step, under the 0.3 V of rule 2.
+   * - DR3, DR7
+     - Largest gate and drain voltage of any device with 10 ps steps
+       (``stress``): tt 3.556 V, ss_cold 3.582 V, ff_hot 3.556 V, sf_hot
+       3.547 V, fs_cold 3.575 V, the same after the input step. The worst
+       devices are logic devices: the series nmos and a pmos of the NAND
+       ``xk``, whose output ``k`` is lifted to 3.58 V when ``hb3`` rises,
+       and the NOR ``xqb``. MNcas, Mb, MPx and MNoff stay at or under
+       3.544 V, and MS at or under 3.335 V.
+     - 3.582 V at ss_cold, 18 mV under the rows. The stretch row against
+       3.3 V is missed at every corner.
+   * - DR4
+     - Supply current with ``en`` low, the larger of the clock stopped high
+       and stopped low (``standby``): tt 0.010 nA, ss_cold 0.0002 nA,
+       ff_hot 0.81 nA, sf_hot 0.37 nA, fs_cold 0.0002 nA. With the clock
+       running: -2.2 nA to 1.6 nA, a numerical spread around the leakage.
+     - 0.81 nA at ff_hot.
+   * - DR5
+     - Time from ``en`` to the end of the first settled hold edge, worst of
+       four phases and both ends of the range (``enable``): tt 97.0 ns,
+       ss_cold 96.1 ns, ff_hot 97.8 ns, sf_hot 97.9 ns, fs_cold 96.0 ns.
+       The first sample after standby is valid at every phase and corner;
+       the held values of the three samples after ``en`` agree within
+       0.05 mV.
+     - 97.9 ns at sf_hot, against 200 ns.
+   * - DR11
+     - No device gated by ``z`` alone discharges ``g`` in pre-charge (phase
+       table), and V(``g``) at the fall of VS2 is 3.308 V to 3.334 V.
+     - 3.308 V at fs_cold.
+   * - DR14
+     - Gate drive at ss_cold and -40 °C: 3.135 V at 0.25 V and 3.038 V at
+       3.05 V; at sf_hot and -40 °C 3.025 V.
+     - No latch in hold at any corner.
+
+The input current at DC 3.05 V through 50 Ω with the clock running (the
+``input_current`` row of C2) is 1.53 µA to 1.68 µA, against the 5 µA of
+the row and the estimate of about 2 µA for the bootstrap's own charge.
+
+Bringing up the stress bench found these faults in the schematic. Each was
+fixed and the fix checked with the stress bench at the corners named.
+
+.. list-table:: Faults found with the schematic benches
+   :header-rows: 1
+   :widths: 6 38 12 26 18
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - A weak delay output that enters a two-input gate is kicked past the
+       rail when the gate's other input switches, through the channel of
+       the series device on it. ``hb35`` went to -0.51 V and ``hb1`` to
+       3.76 V, putting 3.81 V on the last stage of ``xhb35`` and the first
+       stage of ``xhb6`` (tt).
+     - Blocks the stress rows.
+     - Two inverters buffer ``hb1`` and ``hb35`` before ``xhbxb`` and
+       ``xhdo``, and ``xhbxb`` is drawn at half width.
+     - The ``stress`` bench.
+   * - S2
+     - A series node of a NAND or NOR is left floating when the device next
+       to the rail turns off after the device next to the output, and that
+       device's channel charge pumps it 0.4 V past the rail. The series
+       nmos of ``xmbg`` and ``xr`` saw 3.68 V and the series pmos of
+       ``xhdm`` 3.70 V, for up to 140 ns (tt).
+     - Blocks the stress rows.
+     - In each NAND the input that falls last sits on the device next to
+       the output, and in each NOR the input that rises last (``xk``,
+       ``xr``, ``xmbg``, ``xhdm``, ``xsb`` and the OR of VS1 reordered).
+     - The ``stress`` bench.
+   * - S3
+     - Mb's channel charge lands on ``x`` when Mb turns off at ``hd``,
+       before MPx takes ``x``. At 2 µm ``x`` went to -0.22 V, with 3.61 V
+       on MPx and 3.58 V on MNcas (tt).
+     - Blocks the stress rows.
+     - Mb is 1 / 0.6 µm.
+     - The ``stress`` bench.
+   * - S4
+     - The slowed inverter on ``hbx`` (1 / 1.2 µm and 2 / 1 µm) dumped its
+       channel charge into ``hbx`` and drove it to -0.29 V.
+     - Narrows the stress margin to 14 mV.
+     - The inverter keeps its drive with narrow devices at the rated
+       lengths (0.5 / 0.6 µm and 1 / 0.5 µm).
+     - The ``stress`` bench.
+   * - S5
+     - The node ``m`` of MNcas and MNoff rises to 3.50 V above VDD once
+       MPclamp is off, lifted again when ``x`` turns MNcas on, while the
+       fall of ``hb35`` pulls the gate of MNoff to -0.17 V: 3.67 V on MNoff
+       (tt). With the 8 µm pmos devices of the first NOR, the clock's rise
+       lifted ``hb`` to 3.59 V at sf_hot.
+     - Blocks the stress rows.
+     - Cm is about 60 fF (6.3 µm square), ``hdo`` carries a 10 fF MIM
+       capacitor, and the pmos devices of the NOR on ``clk`` are 4 µm.
+     - The ``stress`` bench.
+   * - S6
+     - A mismatch sample at tt (seed 9) found no operating point, because
+       five copies of the block start with several floating nodes.
+     - The mismatch row cannot be judged.
+     - Every deck hints the operating point with the hold state of each
+       copy (``.nodeset``).
+     - The 30 mismatch samples of ``vgs``.
+   * - S7
+     - At the default reltol of 1e-3 with 0.25 ns steps, the held value at
+       ss_cold moved by 4 mV from one sample to the next, so the enable
+       bench could not tell a settled sample within its 1 mV.
+     - The enable row cannot be judged.
+     - The enable deck runs at reltol 1e-4 (0.05 mV between samples).
+     - The ``enable`` bench.
+   * - S8
+     - In the conventional switch, MPclamp and MNcas lift ``g`` from 0 V to
+       1.85 V at tt between the fall of VS2 and the fall of ``x``, the path
+       of DR6, so its gate drive at 3.05 V is only 39 mV below
+       ``track_hold``'s against 120 mV in the budget of the hand analysis.
+     - Makes ``track_hold_conv`` partly pre-charged, so the turn-on and
+       Cboot comparisons would read low.
+     - Not fixed. MPclamp must stay off, or MNcas's gate low, until ``x``
+       has fallen in the conventional switch.
+     - A listed miss in ``tests/test_track_hold_netlist.py``.
+   * - S9
+     - The node between MPxs and MNx floats in hold and sits at -0.07 V to
+       -0.10 V, so MPxs (gate VS2 at VDD) carries up to 3.48 V, above the
+       3.3 V rating for 109 ns of the 305 ns before the input step, the
+       longest time of any device.
+     - Misses the ``stress_rated`` stretch row; rule 3 says no node
+       floats.
+     - Not fixed yet.
+     - The ``stress`` bench (``t_above_rated_ns``).
+
+The stress rows pass with 18 mV to spare, and the largest junction forward
+bias is 0.455 V (the drain of Mbp, when ``bp`` is driven below ground as Mbp
+closes again), which rule 11 will have to bring under 0.3 V.
 
 Later changes
 -------------

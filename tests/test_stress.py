@@ -133,6 +133,52 @@ def test_time_above_rating_by_hand(tmp_path):
     assert note(notes, "vgs_max_v").endswith("t = 0.0200 ns")
 
 
+@pytest.mark.parametrize("level, counted", [(3.3009, False), (3.3011, True)])
+def test_rail_level_within_resolution(tmp_path, level, counted):
+    values, notes = steady(tmp_path, "stress_single.sp", {"d": level, "g": 1.0, "s": 0.0, "b": 0.0})
+
+    # the peak is the figure itself; only the time and the list above the rating skip the first 1 mV
+    assert values["v_rated_max_v"] == pytest.approx(level, abs=1e-6)
+    assert values["t_above_rated_ns"] == pytest.approx(0.020 if counted else 0.0, abs=1e-6)
+    assert any(line.startswith("# above 3.3 V: xdut.xm1") for line in notes) is counted
+
+
+# Split into the steady part and the stepped part
+
+@pytest.mark.parametrize("early, late", [(3.45, 3.15), (3.15, 3.45)])
+def test_split_judges_each_part(tmp_path, early, late):
+    points = 6
+    time = [index * STEP for index in range(points)]
+    gate = [early if index < 3 else late for index in range(points)]
+    waves = {"d": [0.0] * points, "g": gate, "s": [0.0] * points, "b": [0.0] * points}
+    raw = write_raw(tmp_path / "case.raw", time, waves)
+    values, notes = figures(stress.run(raw, [CASES / "stress_single.sp"], split=2.5 * STEP))
+    print(f"before the split {early} V, after it {late} V")
+    assert values["vgs_max_v"] == pytest.approx(early, abs=1e-6)
+    assert values["step_vgs_max_v"] == pytest.approx(late, abs=1e-6)
+    assert note(notes, "step_vgs_max_v").endswith(f"t = {3 * STEP * 1e9:.4f} ns")
+    assert sum(line.startswith("# sg13_hv devices") for line in notes) == 1
+
+
+@pytest.mark.parametrize("split, message", [(-1e-12, "lies outside the run"), (6 * STEP, "lies outside the run"),
+                                            (0.5 * STEP, "fewer than two time points"),
+                                            (4.5 * STEP, "fewer than two time points")])
+def test_split_refused(tmp_path, split, message):
+    time = [index * STEP for index in range(6)]
+    waves = {"d": [0.0] * 6, "g": [1.0] * 6, "s": [0.0] * 6, "b": [0.0] * 6}
+    raw = write_raw(tmp_path / "case.raw", time, waves)
+    with pytest.raises(stress.StressError, match=message):
+        stress.run(raw, [CASES / "stress_single.sp"], split=split)
+
+
+def test_device_nodes_for_the_save_list():
+    nodes = stress.device_nodes([CASES / "stress_two_level.sp"], p_nodes=["xdut.t"])
+    print(" ".join(nodes))
+    assert nodes == ["vbias", "vdd", "vin", "xdut.t", "xdut.xcore.mid"]
+    with pytest.raises(stress.StressError):
+        stress.device_nodes([CASES / "stress_no_devices.sp"])
+
+
 # Junctions
 
 JUNCTION_REST = {"dn": 0.0, "sn": 0.0, "bn": 0.0, "dp": 3.3, "sp": 3.3, "w": 3.3, "g": 0.0}

@@ -37,6 +37,10 @@ PRINT_TOLERANCE = 1e-5
 DRIVE_TOLERANCE_LOW_V = 0.10
 DRIVE_TOLERANCE_HIGH_V = 0.30
 
+# Node levels of hold, with the clock high and en high
+HOLD_STATE = {"g": 0, "t": 3.3, "b": 0, "x": 3.3, "z": 0, "h": 3.3, "hb": 0, "vs1": 3.3, "vs2": 3.3, "s": 3.3,
+              "bp": 0, "m": 0, "hdo": 3.3, "mpxg": 0, "mbg": 0, "gs": 0, "gd": 0, "hbx": 0, "p": 0.64, "nx": 0}
+
 # Ma and Mblk bring g to VDD within 0.1 V before VS2 falls (analysis/ma_sizing.py)
 PRECHARGE_TOLERANCE_V = 0.10
 
@@ -349,6 +353,45 @@ def test_vgs_against_hand_analysis(bench_log):
     assert figures["vgs_0p25_v"] > figures["vgs_3p05_v"]
 
 
+# Eq. 13 agrees with the simulated gate within 5 % (architecture, section Benches)
+EQ13_TOLERANCE = 0.05
+
+
+def hand_eq13_capacitances(corner="tt@27C", path=HAND_REPORT):
+    """Eq. 13's single gate capacitance and the typical Cboot, in farads, from the hand analysis report."""
+    text = Path(path).read_text()
+    gate = re.search(rf"would need for the same result is ([\d.]+) fF at {re.escape(corner)}", text)
+    boot = re.search(r"Cboot is a square cap_cmim of [\d.]+ um, ([\d.]+) fF typical", text)
+    if not gate or not boot:
+        raise HandError(f"{path}: no Eq. 13 gate capacitance for {corner} or no Cboot")
+    return float(gate.group(1)) * 1e-15, float(boot.group(1)) * 1e-15
+
+
+def test_gate_against_eq13(bench_log):
+    import bootstrap  # noqa: E402
+    figures = read_vgs_figures(bench_log)
+    c_gate, c_boot = hand_eq13_capacitances()
+    vdd = hand.corner_named("tt")["vdd"]
+
+    # Eq. 13 with Cboot charged to VDD and the single gate capacitance of the budget, which the
+    # hand analysis builds from ngspice operating-point capacitances of the kit's devices
+    for level in LEVELS:
+        v_in = float(level.replace("p", "."))
+        simulated = figures[f"vgs_{level}_v"] + v_in
+        equation = bootstrap.eq13_gate(c_boot, c_gate, vdd, v_in, vdd)
+        print(f"vin {level}: V(g) simulated {simulated:.3f} V, Eq. 13 {equation:.3f} V, "
+              f"{(simulated / equation - 1) * 100:+.1f} %")
+        assert simulated == pytest.approx(equation, rel=EQ13_TOLERANCE)
+
+
+def test_eq13_capacitances_read():
+    c_gate, c_boot = hand_eq13_capacitances()
+    print(f"Eq. 13 gate {c_gate * 1e15:.1f} fF, Cboot {c_boot * 1e15:.1f} fF")
+    assert 50e-15 < c_gate < c_boot
+    with pytest.raises(HandError, match="no Eq. 13 gate capacitance for nokit@27C"):
+        hand_eq13_capacitances("nokit@27C")
+
+
 def test_precharge_reaches_vdd(bench_log):
     figures = read_vgs_figures(bench_log)
     vdd = hand.corner_named("tt")["vdd"]
@@ -358,11 +401,98 @@ def test_precharge_reaches_vdd(bench_log):
 
 def test_xschem_netlist_runs_as_written(netlist):
     corner = hand.corner_named("tt")
-    deck = "\n".join([f"{CELL} as xschem writes it, operating point",
+    deck = "\n".join([f"{CELL} as xschem writes it, a short run in hold",
                       f".lib cornerMOShv.lib mos_{corner['process']}", ".lib cornerCAP.lib cap_typ",
                       ".lib cornerRES.lib res_typ", netlist,
                       "Vdd vdd 0 3.3", "Ven en 0 3.3", "Vclk clk 0 3.3", "Vin vin 0 1.65",
                       f"Xdut vin vout clk en vdd 0 {CELL}",
-                      ".control", "set num_threads=1", "op", ".endc", ".end"]) + "\n"
+                      # start the nodes that nothing holds in hold and hint the rest, as the benches
+                      # do, because a plain operating point of hold found no solution
+                      ".ic v(vout)=1.65 v(xdut.p)=0.64 v(xdut.nx)=0",
+                      ".nodeset " + " ".join(f"v(xdut.{node})={level}" for node, level in HOLD_STATE.items()
+                                             if node not in ("p", "nx")),
+                      ".control", "set num_threads=1", "tran 0.1n 2n", ".endc", ".end"]) + "\n"
     with tempfile.TemporaryDirectory(prefix="th_op_") as folder:
         hand.run_batch(deck, folder)
+
+
+# Conventional switch
+
+CONV = "track_hold_conv"
+CONV_LEFT_OUT = {"XMa", "XMblk", "XCp", "XMNsense", "XMPkeep", "xgsb", "xgd", "xvs1"}
+CONV_NODES = tuple(node for node in NODES if node != "p")
+
+
+@pytest.fixture(scope="module")
+def conv_netlist(tmp_path_factory):
+    return xschem_netlist(CONV, tmp_path_factory.mktemp("xschem_conv"))
+
+
+def test_conv_schematic_differs_only_in_the_precharge(netlist, conv_netlist):
+    ports, conv = check_block(conv_netlist, CONV)
+    assert ports == symbol_ports(XSCHEM / f"{CONV}.sym") == symbol_ports(XSCHEM / f"{CELL}.sym")
+    check_rated_lengths(conv, CONV)
+    check_cell_multipliers(conv, CONV)
+    check_nodes(conv, CONV, CONV_NODES)
+    _, full = check_block(netlist)
+    by_name = {name: (model, nets, parameters) for name, model, nets, parameters in full}
+    conv_by_name = {name: (model, nets, parameters) for name, model, nets, parameters in conv}
+    print(f"left out: {' '.join(sorted(set(by_name) - set(conv_by_name)))}")
+    assert set(by_name) - set(conv_by_name) == CONV_LEFT_OUT
+    assert set(conv_by_name) - set(by_name) == set()
+
+    # every shared device keeps its nets and size, and VS2 comes from an inverter on hbx
+    changed = [name for name in conv_by_name if conv_by_name[name] != by_name[name]]
+    print(f"changed: {' '.join(changed)}")
+    assert changed == ["xvs2"]
+    assert conv_by_name["xvs2"][:2] == ("inverter", ["hbx", "vs2", "vdd", "vss"])
+    assert by_name["xvs2"][:2] == ("nand2", ["hbx", "vs1", "vs2", "vdd", "vss"])
+
+
+def conv_deck(corner, netlist):
+    """vgs.sp on the conventional switch, without the start values of the nodes it does not have."""
+    text = bench_deck(corner, netlist).replace(" track_hold\n", f" {CONV}\n")
+    absent = ("p", "vs1", "gs", "gd", "gsb")
+    text = re.sub(r"\s*v\(xdut_\w+\.(" + "|".join(absent) + r")\)=\S+", "", text)
+    # the pre-charge level is not defined without Ma; leave its measures out
+    return "\n".join(line for line in text.splitlines() if "vg_precharge" not in line and "gates[" not in line
+                     and "gates =" not in line) + "\n"
+
+
+def hand_precharge_gain(corner, v_in, side_um=21.04):
+    """Gate drive of the pre-charged switch minus the conventional one at equal Cboot, from the budget."""
+    import sizing  # noqa: E402
+    figures = sizing.Devices(corner, sizing.Sizes())
+    c_boot = sizing.cmim_value(side_um, corner)
+    precharged, _ = sizing.gate_voltage(figures, c_boot, v_in)
+    conventional, _ = sizing.gate_voltage(figures, c_boot, v_in, gate_precharged=False)
+    return precharged - conventional
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "listed miss: in track_hold_conv, MPclamp and MNcas lift g from 0 V to 1.85 V at tt between the fall of VS2 "
+    "and the fall of x (about 1 ns), the path of DR6, so the conventional schematic is partly pre-charged and its "
+    "gate drive at 3.05 V is only 39 mV below track_hold's, against 120 mV in the budget of analysis/sizing.py"))
+def test_conv_gate_drive_below_the_precharged(conv_netlist, bench_log):
+    corner = hand.corner_named("tt")
+    with tempfile.TemporaryDirectory(prefix="vgs_conv_") as folder:
+        log = hand.run_batch(conv_deck(corner, conv_netlist), folder, timeout=900)
+    conv = {}
+    for line in log.splitlines():
+        match = re.match(r"^\s*(vgs_\w+_v)\s*=\s*(\S+)", line)
+        if match:
+            conv[match.group(1)] = value_of(match.group(2), line)
+    full = read_vgs_figures(bench_log)
+    gains = {level: full[f"vgs_{level}_v"] - conv[f"vgs_{level}_v"] for level in LEVELS}
+    for level in LEVELS:
+        print(f"vin {level}: pre-charged {full[f'vgs_{level}_v']:.3f} V, conventional {conv[f'vgs_{level}_v']:.3f} V, "
+              f"gain {gains[level] * 1e3:.0f} mV")
+        assert gains[level] > 0
+
+    # the pre-charge saves the charge that the loads on g would take from 0 V to VDD; at the
+    # sizing level of 3.05 V the schematic's gain must match the budget's within 40 %, which a
+    # factor of 2 or a sign misses (the budget's junction tables stop at 0 V of reverse bias, which
+    # the conventional switch passes at the low levels)
+    hand_gain = hand_precharge_gain(corner, 3.05)
+    print(f"hand gain at 3.05 V: {hand_gain * 1e3:.0f} mV")
+    assert gains["3p05"] == pytest.approx(hand_gain, rel=0.4)

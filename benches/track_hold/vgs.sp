@@ -37,11 +37,35 @@ XCload_3p05 vout_3p05 0 cap_cmim w=3.6u l=3.6u m=1
 .ic v(xdut_0p25.p)=0.64 v(xdut_0p95.p)=0.64 v(xdut_1p65.p)=0.64 v(xdut_2p35.p)=0.64 v(xdut_3p05.p)=0.64
 .ic v(xdut_0p25.nx)=0 v(xdut_0p95.nx)=0 v(xdut_1p65.nx)=0 v(xdut_2p35.nx)=0 v(xdut_3p05.nx)=0
 
+* Hint the operating point with the hold state of each copy, because a mismatch sample (tt,
+* seed 9) found none without it
+.nodeset v(xdut_0p25.g)=0 v(xdut_0p25.t)=3.3 v(xdut_0p25.b)=0 v(xdut_0p25.x)=3.3 v(xdut_0p25.z)=0 v(xdut_0p25.h)=3.3
++ v(xdut_0p25.hb)=0 v(xdut_0p25.vs1)=3.3 v(xdut_0p25.vs2)=3.3 v(xdut_0p25.vs2b)=0 v(xdut_0p25.s)=3.3 v(xdut_0p25.bp)=0
++ v(xdut_0p25.m)=0 v(xdut_0p25.hdo)=3.3 v(xdut_0p25.mpxg)=0 v(xdut_0p25.mbg)=0 v(xdut_0p25.k)=3.3 v(xdut_0p25.ntg)=0
++ v(xdut_0p25.gs)=0 v(xdut_0p25.gd)=0 v(xdut_0p25.gsb)=3.3 v(xdut_0p25.hbx)=0 v(xdut_0p25.hbxb)=3.3
+.nodeset v(xdut_0p95.g)=0 v(xdut_0p95.t)=3.3 v(xdut_0p95.b)=0 v(xdut_0p95.x)=3.3 v(xdut_0p95.z)=0 v(xdut_0p95.h)=3.3
++ v(xdut_0p95.hb)=0 v(xdut_0p95.vs1)=3.3 v(xdut_0p95.vs2)=3.3 v(xdut_0p95.vs2b)=0 v(xdut_0p95.s)=3.3 v(xdut_0p95.bp)=0
++ v(xdut_0p95.m)=0 v(xdut_0p95.hdo)=3.3 v(xdut_0p95.mpxg)=0 v(xdut_0p95.mbg)=0 v(xdut_0p95.k)=3.3 v(xdut_0p95.ntg)=0
++ v(xdut_0p95.gs)=0 v(xdut_0p95.gd)=0 v(xdut_0p95.gsb)=3.3 v(xdut_0p95.hbx)=0 v(xdut_0p95.hbxb)=3.3
+.nodeset v(xdut_1p65.g)=0 v(xdut_1p65.t)=3.3 v(xdut_1p65.b)=0 v(xdut_1p65.x)=3.3 v(xdut_1p65.z)=0 v(xdut_1p65.h)=3.3
++ v(xdut_1p65.hb)=0 v(xdut_1p65.vs1)=3.3 v(xdut_1p65.vs2)=3.3 v(xdut_1p65.vs2b)=0 v(xdut_1p65.s)=3.3 v(xdut_1p65.bp)=0
++ v(xdut_1p65.m)=0 v(xdut_1p65.hdo)=3.3 v(xdut_1p65.mpxg)=0 v(xdut_1p65.mbg)=0 v(xdut_1p65.k)=3.3 v(xdut_1p65.ntg)=0
++ v(xdut_1p65.gs)=0 v(xdut_1p65.gd)=0 v(xdut_1p65.gsb)=3.3 v(xdut_1p65.hbx)=0 v(xdut_1p65.hbxb)=3.3
+.nodeset v(xdut_2p35.g)=0 v(xdut_2p35.t)=3.3 v(xdut_2p35.b)=0 v(xdut_2p35.x)=3.3 v(xdut_2p35.z)=0 v(xdut_2p35.h)=3.3
++ v(xdut_2p35.hb)=0 v(xdut_2p35.vs1)=3.3 v(xdut_2p35.vs2)=3.3 v(xdut_2p35.vs2b)=0 v(xdut_2p35.s)=3.3 v(xdut_2p35.bp)=0
++ v(xdut_2p35.m)=0 v(xdut_2p35.hdo)=3.3 v(xdut_2p35.mpxg)=0 v(xdut_2p35.mbg)=0 v(xdut_2p35.k)=3.3 v(xdut_2p35.ntg)=0
++ v(xdut_2p35.gs)=0 v(xdut_2p35.gd)=0 v(xdut_2p35.gsb)=3.3 v(xdut_2p35.hbx)=0 v(xdut_2p35.hbxb)=3.3
+.nodeset v(xdut_3p05.g)=0 v(xdut_3p05.t)=3.3 v(xdut_3p05.b)=0 v(xdut_3p05.x)=3.3 v(xdut_3p05.z)=0 v(xdut_3p05.h)=3.3
++ v(xdut_3p05.hb)=0 v(xdut_3p05.vs1)=3.3 v(xdut_3p05.vs2)=3.3 v(xdut_3p05.vs2b)=0 v(xdut_3p05.s)=3.3 v(xdut_3p05.bp)=0
++ v(xdut_3p05.m)=0 v(xdut_3p05.hdo)=3.3 v(xdut_3p05.mpxg)=0 v(xdut_3p05.mbg)=0 v(xdut_3p05.k)=3.3 v(xdut_3p05.ntg)=0
++ v(xdut_3p05.gs)=0 v(xdut_3p05.gd)=0 v(xdut_3p05.gsb)=3.3 v(xdut_3p05.hbx)=0 v(xdut_3p05.hbxb)=3.3
+
 .control
 set num_threads=1
 
-* three cycles and the third hold edge, steps of at most 20 ps
-tran 10p 320n 0 20p
+* three cycles and the third hold edge, steps of at most 0.25 ns (the gate drive is read on a
+* settled node; 20 ps steps moved it by less than 1 mV and took four times as long)
+tran 0.25n 330n
 let half = v(vdd)[0] / 2
 
 * gate drive 1 ns before the end of the third track
@@ -62,6 +86,29 @@ meas tran vg_precharge_0p95_v find v(xdut_0p95.g) when v(xdut_0p95.vs2)=$&half f
 meas tran vg_precharge_1p65_v find v(xdut_1p65.g) when v(xdut_1p65.vs2)=$&half fall=1 td=250n
 meas tran vg_precharge_2p35_v find v(xdut_2p35.g) when v(xdut_2p35.vs2)=$&half fall=1 td=250n
 meas tran vg_precharge_3p05_v find v(xdut_3p05.g) when v(xdut_3p05.vs2)=$&half fall=1 td=250n
+
+* pedestal: held value minus input, 25 ns into the third hold, after Mbp has closed again. At
+* these steps and the default reltol a held value moved by up to 4 mV between samples in the
+* enable deck, so read these as a few mV wide; the pedestal bench measures the pedestal itself
+let pedestal_0p25 = v(vout_0p25) - v(vin_0p25)
+let pedestal_0p95 = v(vout_0p95) - v(vin_0p95)
+let pedestal_1p65 = v(vout_1p65) - v(vin_1p65)
+let pedestal_2p35 = v(vout_2p35) - v(vin_2p35)
+let pedestal_3p05 = v(vout_3p05) - v(vin_3p05)
+meas tran pedestal_0p25_v find pedestal_0p25 at=325n
+meas tran pedestal_0p95_v find pedestal_0p95 at=325n
+meas tran pedestal_1p65_v find pedestal_1p65 at=325n
+meas tran pedestal_2p35_v find pedestal_2p35 at=325n
+meas tran pedestal_3p05_v find pedestal_3p05 at=325n
+let pedestal_0p25_mv = pedestal_0p25_v * 1000
+let pedestal_0p95_mv = pedestal_0p95_v * 1000
+let pedestal_1p65_mv = pedestal_1p65_v * 1000
+let pedestal_2p35_mv = pedestal_2p35_v * 1000
+let pedestal_3p05_mv = pedestal_3p05_v * 1000
+
+* mean input current at 3.05 V over the second and third periods, into the block
+meas tran i_src_3p05 avg i(vsrc_3p05) from=100n to=300n
+let i_vin_ua = -i_src_3p05 * 1e6
 
 * largest gate to held value over the run
 let gate_vout_0p25 = v(xdut_0p25.g) - v(vout_0p25)
@@ -88,7 +135,8 @@ let g_vout_max_v = g_vout_0p25_v
 if g_vout_3p05_v > g_vout_max_v
   let g_vout_max_v = g_vout_3p05_v
 end
-print vgs_min_v vg_precharge_v g_vout_max_v
+print vgs_min_v vg_precharge_v g_vout_max_v i_vin_ua
+print pedestal_0p25_mv pedestal_0p95_mv pedestal_1p65_mv pedestal_2p35_mv pedestal_3p05_mv
 .endc
 
 .end

@@ -9,15 +9,26 @@ You need a machine with the open-source analog tools and the IHP kit installed (
 | command | what it does |
 |---|---|
 | `make` | makes the Python environment in `build/venv` if it is missing, builds every layout and netlist from source and runs sign-off of the track-and-hold |
-| `make test` | runs the project's own tests and every sign-off configuration |
+| `make test` | runs the project's own tests and every sign-off configuration; the track-and-hold sign-off, the longest part, runs again only if one of its inputs changed since `make` ran it |
 
 The Python environment is made from `$PYTHON_EXE` where that is set, else from the first of `python3` and `/opt/eda/bin/python3` that imports `klayout`. It sees that interpreter's packages and adds the pinned versions of `requirements.txt`, and it is made again when that file changes. Build products go to `build/`, which is never committed.
 
 CI runs `bash .ci/run` on a clean clone. The script adds only the Debian packages that are missing (Tcl, make, patch, rsync), stops if a tool that no package provides is absent, and then runs `make` and `make test`, so every CI run repeats the two commands above.
 
-## Track-and-hold schematic
+## Track-and-hold schematics
 
-`xschem/track_hold.sch` is the first schematic of the block, written by `xschem/track_hold_sch.py` (change the script and run it again rather than edit the schematic). It follows the device table and rules 1 to 10 of the architecture with the sizes of the hand analysis (MS 8 / 0.6 µm in 2 fingers, Cboot a 21.04 µm cap_cmim, a 25.77 µm hold capacitor, Ma 2 / 0.5 µm) and the project's logic cells, and it turns MS off in the two steps of rule 5. The one-fall cut-off of rule 11 is not drawn yet. `make netlists` netlists it with xschem into `build/spice/track_hold.spice`, and `tests/test_track_hold_netlist.py` holds that netlist to the rated lengths of rule 10 and runs the gate-drive bench `benches/track_hold/vgs.sp` at tt against the hand analysis. The bench is not yet part of `signoff/track_hold.toml`, as `signoff/pending` explains.
+`xschem/track_hold.sch` is the schematic of the block and `xschem/track_hold_conv.sch` the conventional switch of Fig. 2 of the reference, which has the same ports, devices, sizes and logic without Ma, Mblk, the capacitor on `p` and the gate feedback. Both are written by `xschem/track_hold_sch.py` (change the script and run it again rather than edit a schematic). The block follows the device table and rules 1 to 10 of the architecture with the sizes of the hand analysis (MS 8 / 0.6 µm in 2 fingers, Cboot a 21.04 µm cap_cmim, a 25.77 µm hold capacitor, Ma 2 / 0.5 µm) and the project's logic cells, and it turns MS off in the two steps of rule 5. The one-fall cut-off of rule 11 is not drawn yet. `make netlists` netlists both with xschem into `build/spice/`, and `tests/test_track_hold_netlist.py` holds the netlists to the rated lengths of rule 10 and runs the gate drive bench at tt against the hand analysis.
+
+The benches of the schematic are in `benches/track_hold/` and run in `signoff/track_hold.toml` at every locked corner:
+
+| bench | what it prints | how it runs |
+|---|---|---|
+| `vgs` | gate drive at five DC levels, V(`g`) when VS2 falls, the pedestal at each level, the mean `vin` current at 3.05 V | `run_vgs.py` runs `vgs.sp`, or `vgs_worst.sp` (3.05 V alone) for a mismatch sample |
+| `stress` | largest gate and drain voltage of any device, its time above 3.3 V, the largest junction forward bias and V(`p`) minus VDD, before the input step and, with the prefix `step_`, after it | `run_stress.py` runs `stress.sp` with 10 ps steps, saving every device node, and judges it with `benches/stress.py` |
+| `standby` | supply current with `en` low and the clock stopped high, stopped low and running | `standby.sp` |
+| `enable` | time from `en` rising to the end of the first settled hold edge, at four phases of `en` and both ends of the range | `enable.sp`, judged by `benches/enable.py` |
+
+To run one bench while you design, use `signoff sim signoff/track_hold.toml BENCH --schematic --samples 0`, and add `--corner NAME` for one corner. `make phases` writes `doc/phase_table.md`, the state of every device in each phase, from the stress run at tt.
 
 ## Sign-off
 
