@@ -655,8 +655,9 @@ project's transistor-level logic cells and the two-step turn-off of rule 5
 (rule 11 is not drawn yet). Its benches run in ``signoff/track_hold.toml``
 on the schematic at every locked corner. The figures below come from one
 run of ``signoff run signoff/track_hold.toml`` on 8 cores (9 min, 63 min of
-CPU), on the working tree that became commit COMMIT; that commit added
-only documents and tests to what was run. The gate drive ran at both
+CPU), on the schematic and benches of commit cc2e4b8, from the working
+tree before that commit, which added documents, tests and the pending list
+to what was run. The gate drive ran at both
 temperature ends of each corner and in 30 mismatch samples at tt.
 
 .. list-table:: Figures of the first review's cases on the schematic
