@@ -686,7 +686,8 @@ temperature ends of each corner and in 30 mismatch samples at tt.
        (``stress``): tt 3.556 V, ss_cold 3.582 V, ff_hot 3.556 V, sf_hot
        3.547 V, fs_cold 3.575 V, the same after the input step. The worst
        devices are logic devices: the series nmos and a pmos of the NAND
-       ``xk``, whose output ``k`` is lifted to 3.58 V when ``hb3`` rises,
+       ``xk``, whose output ``k`` is lifted to 3.58 V as ``mbg`` rises
+       through the series nmos of ``xmbg`` that S2 gave to ``k`` (S-R7),
        and the NOR ``xqb``. MNcas, Mb, MPx and MNoff stay at or under
        3.544 V, and MS at or under 3.335 V.
      - 3.582 V at ss_cold, 18 mV under the rows. The stretch row against
@@ -699,12 +700,15 @@ temperature ends of each corner and in 30 mismatch samples at tt.
      - 0.81 nA at ff_hot.
    * - DR5
      - Time from ``en`` to the end of the first settled hold edge, worst of
-       four phases and both ends of the range (``enable``): tt 97.0 ns,
-       ss_cold 96.1 ns, ff_hot 97.8 ns, sf_hot 97.9 ns, fs_cold 96.0 ns.
-       The first sample after standby is valid at every phase and corner;
-       the held values of the three samples after ``en`` agree within
-       0.05 mV.
-     - 97.9 ns at sf_hot, against 200 ns.
+       four phases and both ends of the range (``enable``): tt 111.0 ns,
+       ss_cold 110.1 ns, ff_hot 111.8 ns, sf_hot 111.9 ns, fs_cold
+       110.0 ns, each with ``en`` 4 ns before a hold edge, whose first track
+       is too short; the other phases are valid from their first hold edge.
+       These figures come from ``signoff sim signoff/track_hold.toml enable
+       --schematic --samples 0`` after the phases of S-R3; the sign-off run
+       above, with the earlier phases, gave 96.0 ns to 97.9 ns. The valid
+       held values after standby agree within 0.11 mV.
+     - 111.9 ns at sf_hot, against 200 ns.
    * - DR11
      - No device gated by ``z`` alone discharges ``g`` in pre-charge (phase
        table), and V(``g``) at the fall of VS2 is 3.308 V to 3.334 V.
@@ -812,6 +816,109 @@ fixed and the fix checked with the stress bench at the corners named.
 The stress rows pass with 18 mV to spare, and the largest junction forward
 bias is 0.455 V (the drain of Mbp, when ``bp`` is driven below ground as Mbp
 closes again), which rule 11 will have to bring under 0.3 V.
+
+Review of the schematic benches
+-------------------------------
+
+The schematic changes of S1 to S5, the conventional switch and the four
+benches were reviewed once by a reviewer who had no part in them, with the
+sign-off run above, short ngspice runs of its own at tt (the enable stimulus
+with other phases, operating points with ``en`` low, one copy with current
+probes on MNtg and the rppd) and a script on the stress run's raw data. The
+reviewer did not run the project's tests, the conventional switch, or any
+bench at a mismatch sample. Its findings follow, with what was done.
+
+.. list-table:: Findings of the review of the schematic benches
+   :header-rows: 1
+   :widths: 6 38 12 26 18
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S-R1
+     - At the hold edge the transmission gate is off 0.27 ns to 0.36 ns
+       before Mbp opens at vin 0.25 V, and at 3.05 V MNtg (gate ``h``)
+       turns on about 0.25 ns after the clock, while MNin is still on, and
+       grounds ``b`` before Mbp opens. When Mbp opens, ``b`` has moved by
+       -0.20 V to -0.26 V and ``g`` by -0.11 V to -0.22 V at every locked
+       corner, by an amount that depends on ``vin``.
+     - Breaks the order of rule 5. A risk for the THD rows, which are not
+       built.
+     - Not fixed. The hold edge is to be timed again with the cut-off of
+       rule 11, so that Mbp opens before the gate and MNtg. The deviation
+       is in the pending row of the schematic.
+     - An edge-order figure in the stress bench, and the ``thd`` bench.
+   * - S-R2
+     - At the start of track MNtg is still on while the gate's pmos
+       conducts: at tt and 3.05 V, 28.8 fC a cycle (a 102 µA peak) flows
+       from ``vin`` through the rppd, the gate and MNtg to ``vss``, about
+       0.29 µA of the 1.54 µA to 1.66 µA input current.
+     - Breaks the break before make of rule 7 at the start of track. The
+       input current row is met.
+     - Not fixed; the same timing as S-R1.
+     - The ``input_current`` row.
+   * - S-R3
+     - The four phases of ``en`` (10 ns and 35 ns into hold, 10 ns and
+       35 ns into track) all reached the same first hold edge, so the bench
+       printed 97.9 ns. With ``en`` 4 ns before a clock rise the first
+       track is too short, and the enable time at tt is 111.0 ns.
+     - The row's condition "worst case printed" was not met. The limit is.
+     - The phases are now 4 ns before a track, mid-track, 4 ns before a
+       hold edge and 0.6 ns after one, and the run is 450 ns long.
+     - The ``enable`` bench.
+   * - S-R4
+     - The split of the stress run at 305 ns cut the third hold edge of the
+       DC stimulus: MNoff turns on at 305.3 ns (ff_hot, sf_hot) and Mbp
+       closes again at 306.0 ns to 307.9 ns, so that part counted only in
+       the ``step_`` figures, and the stretch row ``stress_rated`` reads the
+       part before the split.
+     - A bench condition unlike the written one of the stress rows. No
+       figure changed.
+     - The split is at 309 ns, before the step at 310 ns. The stretch row
+       still reads the part before the split.
+     - The ``stress`` bench.
+   * - S-R5
+     - ``p`` is held by nothing in hold and standby: the standby bench
+       prints back its own initial value of 0.64 V, an operating point with
+       ``en`` low gives 0.92 V (tt) and puts ``nx`` at 3.24 V against the
+       0 V that every deck starts it at. The enable run from those levels
+       gives the same samples within 0.03 mV.
+     - Breaks rule 3 and the defined standby level of ``p``. No row
+       fails.
+     - Not fixed. ``p`` and ``nx`` need a holder in hold, or rule 3 has to
+       bound them.
+     - The standby bench, with ``p`` and ``nx`` from an operating point.
+   * - S-R6
+     - JABS architecture (section Specification) names the step rows
+       ``stress_step.vgs_max_v`` and ``stress_step.vds_max_v`` and asks for a
+       return step; the sign-off configuration reads
+       ``stress.step_vgs_max_v``, ``stress.step_vds_max_v`` and
+       ``vgs.i_vin_ua``, and each copy is stepped once, one up and one down.
+     - The plan and the configuration disagree on names. Limits and
+       conditions are unchanged.
+     - The plan is to be amended by whoever keeps it; the project's rows
+       follow C5 and the shared-deck rule of the plan's Benches section.
+     - A reading of the plan.
+   * - S-R7
+     - The worst device is the NAND ``xk`` at 3.58 V (ss_cold): ``k`` rises
+       to 3.581 V as ``mbg`` rises, through the series nmos of ``xmbg``
+       that the reordering of S2 gave to ``k``, and the weak pull-up of
+       ``xk`` does not hold it. The same drives ``qb`` below ground at
+       ``hd`` (the worst case at ff_hot and sf_hot). No failing case; 18 mV
+       of margin.
+     - Threatens the stress rows.
+     - Not fixed. A stronger holder or a few fF of MIM on ``k`` and ``qb``.
+     - The ``stress`` bench at ss_cold and fs_cold.
+
+The reviewer found sound: every reordered gate and buffer keeps its logic
+and rule 8's input order; every break-before-make order of rules 1, 2, 3, 5
+and 7 and of P1, P2 and Q1 holds at the five corners and both ends, the
+thinnest being 0.05 ns to 0.12 ns (MPx off before Mb on at the start of
+track); the input current of the gate drive run agrees with the 10 ps stress
+run within 10 nA; and the conventional switch matches the architecture apart
+from S8.
 
 Later changes
 -------------

@@ -3,20 +3,21 @@ Track-and-hold enable time at four phases of the clock and both ends of the inpu
 * Analysis bench: the supply, clock, enables and inputs are ideal sources, each input through
 * 50 Ohm. Eight copies of the block share the clock, which is high (hold) until 50 ns and then
 * runs at 10 MHz, low (track) from 50 ns to 100 ns. Each copy has its own enable, low at the
-* start, so the block starts from standby, and rising at 10, 35, 60 or 85 ns (copies p0 to p3):
-* twice in hold and twice in track. Copy lo sits at 0.25 V with vout starting at VDD, copy hi at
+* start, so the block starts from standby, and rising at 46, 75, 96 or 100.6 ns (copies p0 to p3):
+* 4 ns before a track, mid-track, 4 ns before a hold edge, where the first track is too short
+* to settle, and just after a hold edge. Copy lo sits at 0.25 V with vout starting at VDD, copy hi at
 * 3.05 V with vout starting at 0 V. benches/enable.py reads the held value 45 ns after each
 * hold edge and the end of each edge from s.
 Vsupply vdd 0 {vdd}
 Vclk clk 0 pulse({vdd} 0 50n 0.1n 0.1n 49.9n 100n)
-Ven_p0_lo en_p0_lo 0 pwl(0 0 10n 0 10.1n {vdd})
-Ven_p0_hi en_p0_hi 0 pwl(0 0 10n 0 10.1n {vdd})
-Ven_p1_lo en_p1_lo 0 pwl(0 0 35n 0 35.1n {vdd})
-Ven_p1_hi en_p1_hi 0 pwl(0 0 35n 0 35.1n {vdd})
-Ven_p2_lo en_p2_lo 0 pwl(0 0 60n 0 60.1n {vdd})
-Ven_p2_hi en_p2_hi 0 pwl(0 0 60n 0 60.1n {vdd})
-Ven_p3_lo en_p3_lo 0 pwl(0 0 85n 0 85.1n {vdd})
-Ven_p3_hi en_p3_hi 0 pwl(0 0 85n 0 85.1n {vdd})
+Ven_p0_lo en_p0_lo 0 pwl(0 0 46n 0 46.1n {vdd})
+Ven_p0_hi en_p0_hi 0 pwl(0 0 46n 0 46.1n {vdd})
+Ven_p1_lo en_p1_lo 0 pwl(0 0 75n 0 75.1n {vdd})
+Ven_p1_hi en_p1_hi 0 pwl(0 0 75n 0 75.1n {vdd})
+Ven_p2_lo en_p2_lo 0 pwl(0 0 96n 0 96.1n {vdd})
+Ven_p2_hi en_p2_hi 0 pwl(0 0 96n 0 96.1n {vdd})
+Ven_p3_lo en_p3_lo 0 pwl(0 0 100.6n 0 100.7n {vdd})
+Ven_p3_hi en_p3_hi 0 pwl(0 0 100.6n 0 100.7n {vdd})
 Vsrc_lo src_lo 0 0.25
 Vsrc_hi src_hi 0 3.05
 
@@ -96,7 +97,7 @@ save v(clk) v(en_p0_lo) v(en_p0_hi) v(en_p1_lo) v(en_p1_hi) v(en_p2_lo) v(en_p2_
 save v(en_p3_lo) v(en_p3_hi) v(vout_p0_lo) v(vout_p0_hi) v(vout_p1_lo) v(vout_p1_hi)
 save v(vout_p2_lo) v(vout_p2_hi) v(vout_p3_lo) v(vout_p3_hi) v(xdut_p0_lo.s) v(xdut_p0_hi.s)
 save v(xdut_p1_lo.s) v(xdut_p1_hi.s) v(xdut_p2_lo.s) v(xdut_p2_hi.s) v(xdut_p3_lo.s) v(xdut_p3_hi.s)
-tran 0.25n 350n
+tran 0.25n 450n
 write enable.raw
 .endc
 

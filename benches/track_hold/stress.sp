@@ -7,7 +7,8 @@ Track-and-hold device stress at both ends of the input range, with an enable edg
 * 300 ns). At 310 ns, in hold, the inputs step to the other end of the range in 0.5 ns, copy lo
 * up and copy hi down, so the fourth track starts with the held value at the other end (rule 9)
 * and its hold edge falls at 400 ns. benches/stress.py reads every node of the run and reports the
-* part before 305 ns as stress and the rest as stress with the step.
+* part before 309 ns, after Mbp has closed again at the third hold edge at every corner, as
+* stress and the rest as stress with the step.
 Vsupply vdd 0 {vdd}
 Ven en 0 pwl(0 0 20n 0 20.1n {vdd})
 Vclk clk 0 pulse({vdd} 0 50n 0.1n 0.1n 49.9n 100n)
@@ -51,10 +52,10 @@ tran 10p 420n 0 10p
 * largest gate to held value, the rule 9 figure, before and after the step
 let gate_vout_lo = v(xdut_lo.g) - v(vout_lo)
 let gate_vout_hi = v(xdut_hi.g) - v(vout_hi)
-meas tran g_vout_lo_v max gate_vout_lo from=0 to=305n
-meas tran g_vout_hi_v max gate_vout_hi from=0 to=305n
-meas tran step_g_vout_lo_v max gate_vout_lo from=305n to=420n
-meas tran step_g_vout_hi_v max gate_vout_hi from=305n to=420n
+meas tran g_vout_lo_v max gate_vout_lo from=0 to=309n
+meas tran g_vout_hi_v max gate_vout_hi from=0 to=309n
+meas tran step_g_vout_lo_v max gate_vout_lo from=309n to=420n
+meas tran step_g_vout_hi_v max gate_vout_hi from=309n to=420n
 
 * the whole run for benches/stress.py
 write stress.raw all
