@@ -72,7 +72,7 @@ signoff-primitives: venv layouts netlists
 # The track-and-hold sign-off takes most of a CI run, so make runs it once and make test runs it
 # again only when one of its inputs has changed since
 TRACK_HOLD_INPUTS := $(VENV_STAMP) build/spice/track_hold.spice $(wildcard signoff/track_hold.* benches/track_hold/*) \
-	signoff/pending benches/stress.py benches/enable.py benches/deck_runner.py
+	signoff/pending benches/stress.py benches/enable.py benches/deck_runner.py analysis/primitive_hand.py
 TRACK_HOLD_STAMP := build/track_hold.signed
 
 signoff-track_hold: $(TRACK_HOLD_STAMP)

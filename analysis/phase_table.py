@@ -24,6 +24,7 @@ sys.path.insert(0, str(ROOT / "xschem"))
 
 import primitive_hand as hand  # noqa: E402
 import stress  # noqa: E402
+from enable import crossings  # noqa: E402
 import track_hold_sch  # noqa: E402
 
 MARGIN_V = 0.1
@@ -39,21 +40,6 @@ LENGTH_UM = {"nmos": 0.6, "pmos": 0.5}
 
 class PhaseError(Exception):
     pass
-
-
-def crossings(time, wave, level, rising, after):
-    """Times after a moment where wave crosses level in the given sense."""
-    if rising:
-        hits = np.nonzero((wave[:-1] < level) & (wave[1:] >= level))[0]
-    else:
-        hits = np.nonzero((wave[:-1] > level) & (wave[1:] <= level))[0]
-    out = []
-    for index in hits:
-        t0, t1, v0, v1 = time[index], time[index + 1], wave[index], wave[index + 1]
-        moment = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-        if moment > after:
-            out.append(float(moment))
-    return out
 
 
 def first(time, wave, level, rising, after, what):

@@ -224,26 +224,33 @@ def bare_device_deck(kind, width_um, length_um, corner, output):
     )
 
 
-def run_batch(deck, workdir, timeout=300):
-    """Run a deck in batch mode beside the kit's .spiceinit and return its log; fail on any error."""
+def run_batch(deck, workdir, timeout=300, deck_name="deck.sp", log_name="ngspice.log", kit_init=True):
+    """Run a deck in batch mode and return its log; fail on any error.
+
+    With kit_init the kit's .spiceinit is copied beside the deck; a sign-off run folder leaves it
+    out, because sign-off points ngspice at a start-up file of its own. timeout=None sets no
+    bound, for a sign-off bench, whose time sign-off bounds itself."""
     workdir = Path(workdir)
-    spiceinit = models_dir().parent / ".spiceinit"
-    if not spiceinit.is_file():
-        raise HandError(f"kit file missing: {spiceinit}")
-    shutil.copy(spiceinit, workdir / ".spiceinit")
-    (workdir / "deck.sp").write_text(deck)
+    if kit_init:
+        spiceinit = models_dir().parent / ".spiceinit"
+        if not spiceinit.is_file():
+            raise HandError(f"kit file missing: {spiceinit}")
+        shutil.copy(spiceinit, workdir / ".spiceinit")
+    (workdir / deck_name).write_text(deck)
 
     # Force PDK for the kit's .spiceinit, which loads its OSDI models through $PDK_ROOT/$PDK
     # and so fails on this machine's default of sky130A.
     environment = dict(os.environ, PDK=KIT, PDK_ROOT=str(kit_root().parent))
     title = deck.splitlines()[0] if deck.strip() else "an empty deck"
     try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=workdir, env=environment,
+        result = subprocess.run(["ngspice", "-b", deck_name], cwd=workdir, env=environment,
                                 capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
         raise HandError(f"ngspice ran past {timeout} s on '{title}'") from None
+    except FileNotFoundError:
+        raise HandError("ngspice is not on PATH") from None
     log = result.stdout + result.stderr
-    (workdir / "ngspice.log").write_text(log)
+    (workdir / log_name).write_text(log)
 
     # keep the indented line that ngspice writes under an error, which names the culprit
     lines = log.splitlines() + [""]

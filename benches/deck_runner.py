@@ -9,11 +9,13 @@ temperature, seed, supply), SIGNOFF_NETLIST (the cells) and SIGNOFF_DIR (the run
 
 import os
 import re
-import subprocess
+import sys
 from pathlib import Path
 
-# An ngspice message that voids the run although the process may still exit with 0
-FATAL = re.compile(r"^\s*(error|fatal)\b|simulation interrupted|timestep too small|no such vector", re.I | re.M)
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "analysis"))
+
+from primitive_hand import HandError, run_batch  # noqa: E402
+
 MISMATCH = re.compile(r"^\s*\.lib\s+\S+\s+\w+_mismatch\s*$", re.I | re.M)
 
 
@@ -60,22 +62,16 @@ def with_includes(deck_text, header, netlist):
 
 
 def simulate(folder, deck, expect=()):
-    """Run ngspice on the deck in folder and return its log; any error, or a missing output, fails."""
+    """Run ngspice on the deck as run.sp in folder and return its log; any error, or a missing
+    output, fails. The run uses sign-off's start-up file and no time bound of its own."""
     folder = Path(folder)
-    (folder / "run.sp").write_text(deck)
     for name in expect:
         if (folder / name).exists():
             (folder / name).unlink()
     try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise RunError("ngspice is not on PATH") from None
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    fatal = FATAL.search(log)
-    if result.returncode != 0 or fatal:
-        where = fatal.group(0).strip() if fatal else f"exit status {result.returncode}"
-        raise RunError(f"ngspice failed ({where}); see {folder / 'run.log'}")
+        log = run_batch(deck, folder, timeout=None, deck_name="run.sp", log_name="run.log", kit_init=False)
+    except HandError as error:
+        raise RunError(f"{error}; see {folder / 'run.log'}") from None
     for name in expect:
         if not (folder / name).exists():
             raise RunError(f"ngspice wrote no {folder / name}")

@@ -29,17 +29,19 @@ class EnableError(Exception):
     pass
 
 
-def rises(time, wave, level, after=-np.inf):
-    """Times where wave crosses level upward after a given time, by linear interpolation."""
-    below = wave[:-1] < level
-    above = wave[1:] >= level
-    crossings = []
-    for index in np.nonzero(below & above)[0]:
+def crossings(time, wave, level, rising=True, after=-np.inf):
+    """Times after a given time where wave crosses level in the given sense, by linear interpolation."""
+    if rising:
+        hits = np.nonzero((wave[:-1] < level) & (wave[1:] >= level))[0]
+    else:
+        hits = np.nonzero((wave[:-1] > level) & (wave[1:] <= level))[0]
+    found = []
+    for index in hits:
         t0, t1, v0, v1 = time[index], time[index + 1], wave[index], wave[index + 1]
         moment = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
         if moment > after:
-            crossings.append(float(moment))
-    return crossings
+            found.append(float(moment))
+    return found
 
 
 def value_at(time, wave, moment):
@@ -55,18 +57,18 @@ def enable_time(time, voltages, tag, clock="clk", tolerance=TOLERANCE_V, read_af
     half = float(np.max(voltages[clock])) / 2
     if half <= 0:
         raise EnableError(f"the clock '{clock}' never rises above 0 V")
-    enable = rises(time, voltages[names["en"]], half)
+    enable = crossings(time, voltages[names["en"]], half)
     if not enable:
         raise EnableError(f"copy {tag}: en never rises")
     start = enable[0]
 
     # hold edges after the enable, each with its end and its held value
     edges = []
-    for edge in rises(time, voltages[clock], half, after=start):
+    for edge in crossings(time, voltages[clock], half, after=start):
         read = edge + read_after
         if read > time[-1]:
             break
-        ends = rises(time, voltages[names["s"]], half, after=edge)
+        ends = crossings(time, voltages[names["s"]], half, after=edge)
         if not ends or ends[0] > read:
             raise EnableError(f"copy {tag}: s does not rise again between the hold edge at {edge * 1e9:.3f} ns "
                               f"and the read at {read * 1e9:.3f} ns")

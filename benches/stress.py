@@ -482,23 +482,25 @@ def prefixed(lines, prefix):
     return out
 
 
-def device_nodes(netlists, p_nodes=(), vdd_node="vdd"):
-    """Every node that a device pin, a p node or the supply sits on, ground left out, in a stable order."""
-    devices, _ = flatten(read_netlist(netlists))
+def wanted_nodes(devices, p_nodes=(), vdd_node="vdd"):
+    """Every node that a device pin sits on, and the p nodes with the supply when there are any."""
     nodes = {node for device in devices for node in device.nodes.values()}
     if p_nodes:
         nodes |= {node.lower() for node in (*p_nodes, vdd_node)}
-    return sorted(nodes - GROUND)
+    return nodes
+
+
+def device_nodes(netlists, p_nodes=(), vdd_node="vdd"):
+    """The nodes that a run must save for this script, ground left out, in a stable order."""
+    devices, _ = flatten(read_netlist(netlists))
+    return sorted(wanted_nodes(devices, p_nodes, vdd_node) - GROUND)
 
 
 def run(raw, netlists, p_nodes=(), vdd_node="vdd", split=None):
     """Report lines; with split, the part before split as is and the rest with the prefix step_."""
     devices, others = flatten(read_netlist(netlists))
     p_nodes, vdd_node = [node.lower() for node in p_nodes], vdd_node.lower()
-    wanted = {node for device in devices for node in device.nodes.values()}
-    if p_nodes:
-        wanted |= {*p_nodes, vdd_node}
-    time, voltages = read_raw(raw, wanted)
+    time, voltages = read_raw(raw, wanted_nodes(devices, p_nodes, vdd_node))
     largest_step = check_steps(time)
     if split is None:
         return judge(devices, others, time, voltages, largest_step, p_nodes, vdd_node)

@@ -820,13 +820,16 @@ closes again), which rule 11 will have to bring under 0.3 V.
 Review of the schematic benches
 -------------------------------
 
-The schematic changes of S1 to S5, the conventional switch and the four
-benches were reviewed once by a reviewer who had no part in them, with the
-sign-off run above, short ngspice runs of its own at tt (the enable stimulus
-with other phases, operating points with ``en`` low, one copy with current
-probes on MNtg and the rppd) and a script on the stress run's raw data. The
-reviewer did not run the project's tests, the conventional switch, or any
-bench at a mismatch sample. Its findings follow, with what was done.
+A reviewer who had no part in the schematic changes of S1 to S5, the
+conventional switch and the four benches read them (the schematic writer,
+both netlists, the benches, their runners and post scripts, the sign-off
+configuration, the pending list and the new tests) and hunted for failing
+cases with the sign-off run above, short ngspice runs of its own at tt (the
+enable stimulus with other phases, operating points with ``en`` low, one
+copy with current probes on MNtg and the rppd) and a script on the stress
+run's raw data. It did not run the project's tests, the conventional switch,
+or any bench at a mismatch sample, and its switching instants use a fixed
+0.7 V threshold. Its findings follow, with what was done.
 
 .. list-table:: Findings of the review of the schematic benches
    :header-rows: 1
@@ -896,11 +899,13 @@ bench at a mismatch sample. Its findings follow, with what was done.
        return step; the sign-off configuration reads
        ``stress.step_vgs_max_v``, ``stress.step_vds_max_v`` and
        ``vgs.i_vin_ua``, and each copy is stepped once, one up and one down.
-     - The plan and the configuration disagree on names. Limits and
-       conditions are unchanged.
-     - The plan is to be amended by whoever keeps it; the project's rows
-       follow C5 and the shared-deck rule of the plan's Benches section.
-     - A reading of the plan.
+     - JABS architecture and ``signoff/track_hold.toml`` disagree on the
+       figure names. The limits and conditions of the rows are unchanged.
+     - Not fixed here: JABS architecture is kept outside this repository.
+       The rows follow C5 and the rule of JABS architecture (section
+       Benches) that benches sharing a stimulus share one deck.
+     - A reading of JABS architecture (sections Specification and
+       Benches).
    * - S-R7
      - The worst device is the NAND ``xk`` at 3.58 V (ss_cold): ``k`` rises
        to 3.581 V as ``mbg`` rises, through the series nmos of ``xmbg``

@@ -137,7 +137,8 @@ def test_time_above_rating_by_hand(tmp_path):
 def test_rail_level_within_resolution(tmp_path, level, counted):
     values, notes = steady(tmp_path, "stress_single.sp", {"d": level, "g": 1.0, "s": 0.0, "b": 0.0})
 
-    # the peak is the figure itself; only the time and the list above the rating skip the first 1 mV
+    # the peak is the figure itself; the time and the list above the rating count only excess past
+    # 1 mV, because a device on the 3.3 V rails sits a few microvolts over the rating in the solution
     assert values["v_rated_max_v"] == pytest.approx(level, abs=1e-6)
     assert values["t_above_rated_ns"] == pytest.approx(0.020 if counted else 0.0, abs=1e-6)
     assert any(line.startswith("# above 3.3 V: xdut.xm1") for line in notes) is counted

@@ -48,9 +48,7 @@ def main(argv=None):
         deck_text = read(options.deck, "deck")
 
         # save every device node of the block copies that the deck instantiates
-        top = folder / "top.sp"
-        top.write_text(deck_text)
-        nodes = stress.device_nodes([netlist, top], options.p_node)
+        nodes = stress.device_nodes([netlist, options.deck], options.p_node)
         log = simulate(folder, write_deck(deck_text, header, netlist, nodes), expect=[RAW])
 
         # judge the run: the deck's own figures, then every device
