@@ -33,7 +33,7 @@ $(VENV_STAMP): requirements.txt
 	@touch $@
 
 layouts: $(GDS)
-netlists: $(SPICE) build/spice/track_hold.spice build/spice/track_hold_conv.spice
+netlists: $(SPICE) build/spice/track_hold.spice build/spice/track_hold_conv.spice build/spice/thd_tb.spice
 
 # draw one sweep instance
 build/gds/%.gds: $(GENERATOR_FILES) primitives/*.tcl
@@ -50,6 +50,12 @@ build/spice/%.spice: $(GENERATOR_FILES) primitives/*.tcl
 build/spice/track_hold.spice build/spice/track_hold_conv.spice: build/spice/%.spice: xschem/*.sch xschem/*.sym xschem/xschemrc
 	@mkdir -p build/spice
 	cd xschem && xschem -n -s -q --no_x --netlist_path ../build/spice $*.sch
+	@test -s $@ || { echo "make: xschem wrote no $@"; exit 1; }
+
+# netlist the THD testbench with xschem as a top-level deck, not a subcircuit
+build/spice/thd_tb.spice: xschem/*.sch xschem/*.sym xschem/xschemrc
+	@mkdir -p build/spice
+	cd xschem && xschem -n -s -q --no_x --tcl 'set top_is_subckt 0' --netlist_path ../build/spice thd_tb.sch
 	@test -s $@ || { echo "make: xschem wrote no $@"; exit 1; }
 
 # hand analysis report, which takes some minutes and is committed
@@ -72,7 +78,8 @@ signoff-primitives: venv layouts netlists
 # The track-and-hold sign-off takes most of a CI run, so make runs it once and make test runs it
 # again only when one of its inputs has changed since
 TRACK_HOLD_INPUTS := $(VENV_STAMP) build/spice/track_hold.spice $(wildcard signoff/track_hold.* benches/track_hold/*) \
-	signoff/pending benches/stress.py benches/enable.py benches/deck_runner.py analysis/primitive_hand.py
+	signoff/pending benches/stress.py benches/enable.py benches/deck_runner.py analysis/primitive_hand.py \
+	build/spice/thd_tb.spice benches/fft.py analysis/spectrum.py
 TRACK_HOLD_STAMP := build/track_hold.signed
 
 signoff-track_hold: $(TRACK_HOLD_STAMP)
