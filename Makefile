@@ -17,7 +17,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 SPICE := $(CELLS:%=build/spice/%.spice)
 GENERATOR_FILES := primitives/lib.tcl primitives/sweep.tcl primitives/build.tcl primitives/netlist.tcl
 
-.PHONY: all venv layouts netlists hand phases signoff signoff-primitives signoff-track_hold test unit clean
+.PHONY: all venv layouts netlists hand phases characterise signoff signoff-primitives signoff-track_hold test unit clean
 
 all: venv layouts netlists signoff-track_hold
 
@@ -33,7 +33,7 @@ $(VENV_STAMP): requirements.txt
 	@touch $@
 
 layouts: $(GDS)
-netlists: $(SPICE) build/spice/track_hold.spice build/spice/track_hold_conv.spice build/spice/thd_tb.spice
+netlists: $(SPICE) build/spice/track_hold.spice build/spice/track_hold_conv.spice build/spice/thd_tb.spice build/spice/active_tb.spice
 
 # draw one sweep instance
 build/gds/%.gds: $(GENERATOR_FILES) primitives/*.tcl
@@ -52,10 +52,10 @@ build/spice/track_hold.spice build/spice/track_hold_conv.spice: build/spice/%.sp
 	cd xschem && xschem -n -s -q --no_x --netlist_path ../build/spice $*.sch
 	@test -s $@ || { echo "make: xschem wrote no $@"; exit 1; }
 
-# netlist the THD testbench with xschem as a top-level deck, not a subcircuit
-build/spice/thd_tb.spice: xschem/*.sch xschem/*.sym xschem/xschemrc
+# netlist the THD and active testbenches with xschem as top-level decks, not subcircuits
+build/spice/thd_tb.spice build/spice/active_tb.spice: build/spice/%.spice: xschem/*.sch xschem/*.sym xschem/xschemrc
 	@mkdir -p build/spice
-	cd xschem && xschem -n -s -q --no_x --tcl 'set top_is_subckt 0' --netlist_path ../build/spice thd_tb.sch
+	cd xschem && xschem -n -s -q --no_x --tcl 'set top_is_subckt 0' --netlist_path ../build/spice $*.sch
 	@test -s $@ || { echo "make: xschem wrote no $@"; exit 1; }
 
 # hand analysis report, which takes some minutes and is committed
@@ -69,6 +69,11 @@ phases: venv netlists
 	$(SIGNOFF) sim signoff/track_hold.toml stress --schematic --samples 0 --corner tt
 	$(PYTHON) analysis/phase_table.py --run build/signoff/track_hold.sim.stress/spec/stress/tt --out doc/phase_table.md
 
+# characterisation outside CI: the sign-off of the track-and-hold with the benches that CI leaves
+# out for its time budget, and the planted faults on the schematic
+characterise: venv netlists
+	$(SIGNOFF) run signoff/track_hold_char.toml --out build/signoff/track_hold_char
+
 # sign-off runs
 signoff: signoff-primitives signoff-track_hold
 
@@ -79,7 +84,7 @@ signoff-primitives: venv layouts netlists
 # again only when one of its inputs has changed since
 TRACK_HOLD_INPUTS := $(VENV_STAMP) build/spice/track_hold.spice $(wildcard signoff/track_hold.* benches/track_hold/*) \
 	signoff/pending benches/stress.py benches/enable.py benches/deck_runner.py analysis/primitive_hand.py \
-	build/spice/thd_tb.spice benches/fft.py analysis/spectrum.py
+	build/spice/thd_tb.spice build/spice/active_tb.spice benches/fft.py analysis/spectrum.py benches/pedestal.py
 TRACK_HOLD_STAMP := build/track_hold.signed
 
 signoff-track_hold: $(TRACK_HOLD_STAMP)

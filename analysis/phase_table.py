@@ -42,6 +42,12 @@ class PhaseError(Exception):
     pass
 
 
+# The return instants: just before Mbp closes again and just before x rises, and after the reset
+# of the latch, which follows the rise of x by about 2 ns at tt
+RETURN_LEAD_S = 0.3e-9
+RESET_WAIT_S = 4e-9
+
+
 def first(time, wave, level, rising, after, what):
     found = crossings(time, wave, level, rising, after)
     if not found:
@@ -50,21 +56,23 @@ def first(time, wave, level, rising, after, what):
 
 
 def phase_instants(time, voltages, copy, start, vdd=3.3):
-    """The instants of hold, pre-charge, track and the two steps of the return to hold in the
-    period that starts with the clock fall after start."""
+    """The instants of hold, pre-charge, track and three steps of the return to hold in the period
+    that starts with the clock fall after start. The return follows rule 11: MS is cut off while
+    Mbp is open, and Mbp closes again (s rises) before b is grounded; x rises (k) once b is
+    grounded, and the latch is reset a few ns later."""
     half = vdd / 2
     node = lambda name: voltages[f"{copy}.{name}"]  # noqa: E731
     track_start = first(time, node("h"), half, False, start, f"{copy}.h")
     precharge_end = first(time, node("vs2"), half, False, track_start, f"{copy}.vs2")
     hold_edge = first(time, node("h"), half, True, precharge_end, f"{copy}.h")
-    hd = first(time, node("k"), half, True, hold_edge, f"{copy}.k")
-    hdo = first(time, node("hdo"), half, True, hold_edge, f"{copy}.hdo")
     closed = first(time, node("s"), half, True, hold_edge, f"{copy}.s")
+    released = first(time, node("k"), half, True, hold_edge, f"{copy}.k")
     return [("hold", track_start - 5e-9),
             ("pre-charge", (track_start + precharge_end) / 2),
             ("track", hold_edge - 5e-9),
-            ("return, b grounded", (hold_edge + hd) / 2),
-            ("return, g discharged", (hdo + closed) / 2 if closed > hdo else hdo + 0.5e-9)]
+            ("return, cut off", closed - RETURN_LEAD_S),
+            ("return, b grounded", released - RETURN_LEAD_S),
+            ("return, g discharged", released + RESET_WAIT_S)]
 
 
 def state(kind, pins, vth):

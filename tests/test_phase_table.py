@@ -50,11 +50,9 @@ def waves():
     nodes = {
         "xdut.h": np.where(step(50e-9, False) | step(100e-9, True), 3.3, 0.0),
         "xdut.vs2": np.where(step(54e-9, False) | step(100.5e-9, True), 3.3, 0.0),
-        "xdut.k": np.where(step(100e-9, True) & step(103e-9, False), 0.0, 3.3),
-        "xdut.hdo": np.where(step(104e-9, True), 3.3, 0.0),
-        "xdut.s": np.where(step(100.2e-9, True) & step(106e-9, False), 0.0, 3.3),
+        "xdut.k": np.where(step(100e-9, True) & step(108e-9, False), 0.0, 3.3),
+        "xdut.s": np.where(step(100.2e-9, True) & step(103e-9, False), 0.0, 3.3),
     }
-    nodes["xdut.k"] = np.where(time >= 103e-9, 3.3, nodes["xdut.k"])
     return time, nodes
 
 
@@ -64,12 +62,14 @@ def test_instants_by_hand():
     print(instants)
 
     # each crossing falls half a 0.1 ns step before its switch: h falls at 49.95 ns and VS2 at
-    # 53.95 ns, h rises at 99.95 ns, k at 102.95 ns, hdo at 103.95 ns and s at 105.95 ns
+    # 53.95 ns, h rises at 99.95 ns, s at 102.95 ns and k at 107.95 ns; the return instants lie
+    # 0.3 ns before s and k rise, and 4 ns after k
     assert instants["hold"] == pytest.approx(44.95e-9, abs=1e-12)
     assert instants["pre-charge"] == pytest.approx(51.95e-9, abs=1e-12)
     assert instants["track"] == pytest.approx(94.95e-9, abs=1e-12)
-    assert instants["return, b grounded"] == pytest.approx(101.45e-9, abs=1e-12)
-    assert instants["return, g discharged"] == pytest.approx(104.95e-9, abs=1e-12)
+    assert instants["return, cut off"] == pytest.approx(102.65e-9, abs=1e-12)
+    assert instants["return, b grounded"] == pytest.approx(107.65e-9, abs=1e-12)
+    assert instants["return, g discharged"] == pytest.approx(111.95e-9, abs=1e-12)
 
 
 def test_missing_edge_refused():

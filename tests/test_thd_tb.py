@@ -164,3 +164,53 @@ def test_start_state_in_one_block(netlist):
     inside = [line for line in lines[start:end] if line.startswith((".ic", ".nodeset"))]
     outside = [line for line in lines[:start] + lines[end:] if line.lower().startswith((".ic", ".nodeset"))]
     assert len(inside) == 2 and not outside
+
+
+# Active current testbench: the same stimulus over 16 periods
+
+ACTIVE_NETLIST = ROOT / "build" / "spice" / "active_tb.spice"
+ACTIVE_SCHEMATIC = ROOT / "xschem" / "active_tb.sch"
+ACTIVE_PERIODS = 16
+
+
+def current_window(text):
+    """The from and to instants of the supply current average, and the stop of the run."""
+    lines = spice_lines(text)
+    windows = [re.search(r"meas tran i_supply avg i\(vsupply\) from=(\S+) to=(\S+)", line) for line in lines]
+    windows = [match for match in windows if match]
+    stops = [re.fullmatch(r"tran \S+ (\S+) 0 \S+", line) for line in lines]
+    stops = [match for match in stops if match]
+    if len(windows) != 1 or len(stops) != 1:
+        raise StimulusError(f"expected one supply average and one tran, found {len(windows)} and {len(stops)}")
+    start, stop = (value_of(value, "window") for value in windows[0].groups())
+    return start, stop, value_of(stops[0].group(1), "tran stop")
+
+
+@pytest.fixture(scope="module")
+def active_netlist():
+    if not ACTIVE_NETLIST.exists():
+        pytest.fail(f"{ACTIVE_NETLIST} is missing; run make netlists")
+    return ACTIVE_NETLIST.read_text()
+
+
+def test_active_schematic_is_the_generator_output():
+    assert ACTIVE_SCHEMATIC.read_text() == thd_tb_sch.schematic("active_tb"), "run xschem/thd_tb_sch.py again"
+
+
+def test_active_averages_16_periods_after_settling(active_netlist):
+    start, stop, run_stop = current_window(active_netlist)
+    print(f"supply current from {start * 1e9:.1f} ns to {stop * 1e9:.1f} ns, run to {run_stop * 1e9:.1f} ns")
+    assert start == pytest.approx(50e-9 + PERIOD_S, rel=1e-9)
+    assert stop - start == pytest.approx(ACTIVE_PERIODS * PERIOD_S, rel=1e-9)
+    assert run_stop >= stop
+
+
+def test_active_has_the_thd_stimulus_and_no_samples(netlist, active_netlist):
+    for name in ("Vclk", "Vsrc", "Rsrc", "XCload", "xdut"):
+        assert element(spice_lines(active_netlist), name) == element(spice_lines(netlist), name)
+    assert "wrdata" not in active_netlist
+
+
+def test_active_window_refused_when_missing(active_netlist):
+    with pytest.raises(StimulusError, match="expected one supply average"):
+        current_window(active_netlist.replace("meas tran i_supply", "* no average"))

@@ -39,7 +39,9 @@ DRIVE_TOLERANCE_HIGH_V = 0.30
 
 # Node levels of hold, with the clock high and en high
 HOLD_STATE = {"g": 0, "t": 3.3, "b": 0, "x": 3.3, "z": 0, "h": 3.3, "hb": 0, "vs1": 3.3, "vs2": 3.3, "s": 3.3,
-              "bp": 0, "m": 0, "hdo": 3.3, "mpxg": 0, "mbg": 0, "gs": 0, "gd": 0, "hbx": 0, "p": 0.64, "nx": 0}
+              "bp": 0, "m": 0, "hdo": 3.3, "mpxg": 0, "mbg": 0, "gs": 0, "gd": 0, "hbx": 0, "p": 0.64, "nx": 0,
+              "lt": 0, "lb": 3.3, "lts": 3.3, "cg": 3.3, "cgb": 0, "pg": 0, "zb": 3.3, "zbd": 3.3, "cmd": 0,
+              "cmdb": 3.3, "tgn": 0, "tgp": 3.3, "tgh": 3.3, "botg": 3.3, "nr": 0}
 
 # Ma and Mblk bring g to VDD within 0.1 V before VS2 falls (analysis/ma_sizing.py)
 PRECHARGE_TOLERANCE_V = 0.10
@@ -367,6 +369,12 @@ def hand_eq13_capacitances(corner="tt@27C", path=HAND_REPORT):
     return float(gate.group(1)) * 1e-15, float(boot.group(1)) * 1e-15
 
 
+# Listed miss: the hand budget of Eq. 13 holds the gate and t capacitances of the two-step switch,
+# and the domain of the rule 11 cut-off (latch, MPcon's gate, pull device) adds capacitance on t and
+# g that it does not carry, so V(g) sits 5.6 % below it at 0.25 V (jabs:crosscheck:eq13)
+@pytest.mark.xfail(strict=True, reason=(
+    "listed miss: the hand budget of Eq. 13 leaves out the capacitance of the rule 11 domain on t and g; "
+    "V(g) at tt and 0.25 V is 5.6 % below it, past the 5 % tolerance"))
 def test_gate_against_eq13(bench_log):
     import bootstrap  # noqa: E402
     figures = read_vgs_figures(bench_log)

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Written by thd_tb_sch.py: edit that script and run it again. Testbench of the thd, active and thd_source_4k7 benches: fs 10 MS/s, fin 7/64 fs, 2.8 Vpp around 1.65 V through rs, 20 fF on vout, 64 held samples after one settling period.} -400 -300 0 0 0.3 0.3 {}
+T {Written by thd_tb_sch.py: edit that script and run it again. Testbench of the thd and thd_source_4k7 benches: fs 10 MS/s, fin 7/64 fs, 2.8 Vpp around 1.65 V through rs, 20 fF on vout, 64 held samples after one settling period.} -400 -300 0 0 0.3 0.3 {}
 C {devices/vsource.sym} -400 0 0 0 {name=Vsupply value="\{vdd\}"}
 N -400 -30 -400 -50 {lab=vdd}
 C {lab_pin.sym} -400 -50 0 1 {name=l1 sig_type=std_logic lab=vdd}
@@ -56,7 +56,10 @@ C {devices/code_shown.sym} -400 600 0 0 {name=START_STATE only_toplevel=true val
 .nodeset v(xdut.g)=0 v(xdut.t)=3.3 v(xdut.b)=0 v(xdut.x)=3.3 v(xdut.z)=0 v(xdut.h)=3.3
 + v(xdut.hb)=0 v(xdut.vs1)=3.3 v(xdut.vs2)=3.3 v(xdut.vs2b)=0 v(xdut.s)=3.3 v(xdut.bp)=0
 + v(xdut.m)=0 v(xdut.hdo)=3.3 v(xdut.mpxg)=0 v(xdut.mbg)=0 v(xdut.k)=3.3 v(xdut.ntg)=0
-+ v(xdut.gs)=0 v(xdut.gd)=0 v(xdut.gsb)=3.3 v(xdut.hbx)=0 v(xdut.hbxb)=3.3
++ v(xdut.gs)=0 v(xdut.gd)=0 v(xdut.gsb)=3.3 v(xdut.hbx)=0 v(xdut.hbxb)=3.3 v(xdut.lt)=0
++ v(xdut.lb)=3.3 v(xdut.lts)=3.3 v(xdut.cg)=3.3 v(xdut.cgb)=0 v(xdut.pg)=0 v(xdut.zb)=3.3
++ v(xdut.zbd)=3.3 v(xdut.cmd)=0 v(xdut.cmdb)=3.3 v(xdut.tgn)=0 v(xdut.tgp)=3.3 v(xdut.tgh)=3.3
++ v(xdut.botg)=3.3 v(xdut.nr)=0
 * END OF THE START STATE"}
 C {devices/code_shown.sym} 400 600 0 0 {name=NGSPICE only_toplevel=true value="* source resistance, 50 Ohm for thd and active; thd_source_4k7 sets 4.7 kOhm
 .param rs=50

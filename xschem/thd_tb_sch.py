@@ -1,6 +1,7 @@
 # THD testbench schematic writer
 
-"""Write xschem/thd_tb.sch, the testbench of the thd, active and thd_source_4k7 benches.
+"""Write xschem/thd_tb.sch, the testbench of the thd and thd_source_4k7 benches, and
+xschem/active_tb.sch, the testbench of the active bench.
 
 The testbench holds the block's symbol as xdut, its stimulus (supply, enable, clock, a sine
 through the source resistance rs, the 20 fF probe load on vout) and two code blocks: the start
@@ -28,10 +29,10 @@ LOAD_SIDE_UM = 3.6
 # The first track starts at 50 ns and the first hold edge, at 100 ns, settles the record, so the
 # samples are the holds after 200 ns, 300 ns, ..., each read just before the next clock fall
 FIRST_READ_NS = 249.9
-# 64 clock periods from the start of the first sampled track (150 ns)
+# The specification's active row averages the supply current over 16 periods with the THD stimulus,
+# from the start of the first sampled track (150 ns); the THD deck averages over its 64
+ACTIVE_PERIODS = 16
 CURRENT_FROM_NS = 150
-CURRENT_TO_NS = CURRENT_FROM_NS + RECORD * PERIOD_NS
-STOP_NS = FIRST_READ_NS + (RECORD - 1) * PERIOD_NS + 0.1
 
 # Transient accuracy, from runs at tt of the deck as drawn (see the comment in the deck)
 RELTOL = "1e-4"
@@ -64,7 +65,8 @@ ACCURACY = [
 IC = {"vout": 1.65, "xdut.p": 0.64, "xdut.nx": 0}
 NODESET = {"g": 0, "t": 3.3, "b": 0, "x": 3.3, "z": 0, "h": 3.3, "hb": 0, "vs1": 3.3, "vs2": 3.3, "vs2b": 0,
            "s": 3.3, "bp": 0, "m": 0, "hdo": 3.3, "mpxg": 0, "mbg": 0, "k": 3.3, "ntg": 0, "gs": 0, "gd": 0,
-           "gsb": 3.3, "hbx": 0, "hbxb": 3.3}
+           "gsb": 3.3, "hbx": 0, "hbxb": 3.3, "lt": 0, "lb": 3.3, "lts": 3.3, "cg": 3.3, "cgb": 0, "pg": 0,
+           "zb": 3.3, "zbd": 3.3, "cmd": 0, "cmdb": 3.3, "tgn": 0, "tgp": 3.3, "tgh": 3.3, "botg": 3.3, "nr": 0}
 
 # Pin offsets of the symbols at rotation 0
 PINS = {
@@ -123,28 +125,10 @@ def start_state():
     ])
 
 
-def control():
-    """The parameter rs, the accuracy options and the .control section."""
+def held_lines():
+    """The lines that read the held samples and write them for benches/fft.py."""
     first = FIRST_READ_NS * 1e-9
-    return "\n".join([
-        "* source resistance, 50 Ohm for thd and active; thd_source_4k7 sets 4.7 kOhm",
-        f".param rs={SOURCE_OHM}",
-        *ACCURACY,
-        f".option reltol={RELTOL}",
-        ".control",
-        "set num_threads=1",
-        f"tran 0.1n {fmt(STOP_NS)}n 0 {MAX_STEP}",
-        "",
-        "* the source resistance that this run used",
-        "let rs_ohm = @rsrc[resistance]",
-        "print rs_ohm",
-        "",
-        f"* mean supply and vin currents over 64 periods from {CURRENT_FROM_NS} ns, drawn into the block",
-        f"meas tran i_supply avg i(vsupply) from={CURRENT_FROM_NS}n to={CURRENT_TO_NS}n",
-        f"meas tran i_source avg i(vsrc) from={CURRENT_FROM_NS}n to={CURRENT_TO_NS}n",
-        "let i_avg_ua = -i_supply * 1e6",
-        "let i_vin_ua = -i_source * 1e6",
-        "print i_avg_ua i_vin_ua",
+    return [
         "",
         f"* {RECORD} held samples, each v(vout) just before the next clock fall",
         f"let sample_time = vector({RECORD})",
@@ -163,6 +147,37 @@ def control():
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {HELD_FILE} held",
+    ]
+
+
+HELD_LINES = held_lines()
+
+
+def control(periods=RECORD, held=True):
+    """The parameter rs, the accuracy options and the .control section, over a number of periods
+    from the first sampled track, with the held samples written when held is true."""
+    current_to = CURRENT_FROM_NS + periods * PERIOD_NS
+    stop = FIRST_READ_NS + (periods - 1) * PERIOD_NS + 0.1 if held else current_to
+    return "\n".join([
+        "* source resistance, 50 Ohm for thd and active; thd_source_4k7 sets 4.7 kOhm",
+        f".param rs={SOURCE_OHM}",
+        *ACCURACY,
+        f".option reltol={RELTOL}",
+        ".control",
+        "set num_threads=1",
+        f"tran 0.1n {fmt(stop)}n 0 {MAX_STEP}",
+        "",
+        "* the source resistance that this run used",
+        "let rs_ohm = @rsrc[resistance]",
+        "print rs_ohm",
+        "",
+        f"* mean supply and vin currents over {periods} periods from {CURRENT_FROM_NS} ns, drawn into the block",
+        f"meas tran i_supply avg i(vsupply) from={CURRENT_FROM_NS}n to={fmt(current_to)}n",
+        f"meas tran i_source avg i(vsrc) from={CURRENT_FROM_NS}n to={fmt(current_to)}n",
+        "let i_avg_ua = -i_supply * 1e6",
+        "let i_vin_ua = -i_source * 1e6",
+        "print i_avg_ua i_vin_ua",
+    ] + (HELD_LINES if held else []) + [
         ".endc",
     ])
 
@@ -172,11 +187,19 @@ def code_block(name, value, place):
     return f'C {{devices/code_shown.sym}} {x} {y} 0 0 {{name={name} only_toplevel=true value="{escape(value)}"}}'
 
 
-def schematic():
+# What each testbench writes: its note, its periods and whether it reads the held samples
+BENCHES = {
+    "thd_tb": ("Testbench of the thd and thd_source_4k7 benches: fs 10 MS/s, fin 7/64 fs, 2.8 Vpp around "
+               "1.65 V through rs, 20 fF on vout, 64 held samples after one settling period.", RECORD, True),
+    "active_tb": ("Testbench of the active bench: the stimulus of thd_tb, and the mean supply current over "
+                  "16 periods after one settling period.", ACTIVE_PERIODS, False),
+}
+
+
+def schematic(bench="thd_tb"):
+    note, periods, held = BENCHES[bench]
     lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
-             "T {Written by thd_tb_sch.py: edit that script and run it again. Testbench of the thd, active and "
-             "thd_source_4k7 benches: fs 10 MS/s, fin 7/64 fs, 2.8 Vpp around 1.65 V through rs, 20 fF on vout, "
-             "64 held samples after one settling period.} -400 -300 0 0 0.3 0.3 {}"]
+             f"T {{Written by thd_tb_sch.py: edit that script and run it again. {note}}} -400 -300 0 0 0.3 0.3 {{}}"]
     labels = 0
     for kind, name, nets, params, (x, y) in INSTANCES:
         properties = f"name={name} {params}".strip()
@@ -190,7 +213,7 @@ def schematic():
             lines.append(f"C {{lab_pin.sym}} {x + ex} {y + ey} 0 {flip} "
                          f"{{name=l{labels} sig_type=std_logic lab={net}}}")
     lines.append(code_block("START_STATE", start_state(), (-400, 600)))
-    lines.append(code_block("NGSPICE", control(), (400, 600)))
+    lines.append(code_block("NGSPICE", control(periods, held), (400, 600)))
     return "\n".join(lines) + "\n"
 
 
@@ -200,12 +223,13 @@ def escape_braces(text):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="write xschem/thd_tb.sch")
+    parser = argparse.ArgumentParser(description="write xschem/thd_tb.sch and xschem/active_tb.sch")
     parser.add_argument("--folder", default=str(HERE))
     args = parser.parse_args()
-    path = Path(args.folder) / "thd_tb.sch"
-    path.write_text(schematic())
-    print(f"wrote {path}")
+    for bench in BENCHES:
+        path = Path(args.folder) / f"{bench}.sch"
+        path.write_text(schematic(bench))
+        print(f"wrote {path}")
 
 
 if __name__ == "__main__":

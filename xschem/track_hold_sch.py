@@ -71,13 +71,17 @@ SAMPLING = [
 BOOTSTRAP = [
     cap("Cboot", "t", "b", 21.04),
     mos("pmos", "MPchg", "t", "z", "vdd", "t", 2, 0.5),
-    mos("nmos", "MNbot", "b", "vs2", "vss", "vss", 1, 0.6),
-    res("Rin", "vin", "vr", 0.5, 19),
-    mos("nmos", "MTGn", "vr", "hb", "ntg", "vss", 2, 0.6),
-    mos("pmos", "MTGp", "ntg", "h", "vr", "vdd", 4, 0.5),
-    mos("nmos", "MNtg", "ntg", "h", "vss", "vss", 0.5, 0.6),
-    mos("nmos", "MNin", "ntg", "z", "b", "vss", 2, 0.6),
-    mos("pmos", "MPcon", "g", "x", "t", "t", 3, 0.5),
+    mos("nmos", "MNbot", "b", "botg", "vss", "vss", 1, 2),
+    # The transmission gate opens a few ns into hold, after the cut-off of rule 11, and the rppd
+    # sits behind it, so that the bypass of the domain latch reaches vin past the rppd
+    mos("nmos", "MTGn", "vin", "tgn", "ntg", "vss", 2, 0.6),
+    mos("pmos", "MTGp", "ntg", "tgp", "vin", "vdd", 4, 0.5),
+    mos("nmos", "MNtg", "ntg", "tgh", "vss", "vss", 0.5, 0.6),
+    res("Rin", "ntg", "nr", 0.5, 19),
+    mos("nmos", "MNin", "nr", "z", "b", "vss", 2, 0.6),
+    # MPcon has its own gate node in the domain (U2): at b in track, at t in hold and from the
+    # cut-off command on
+    mos("pmos", "MPcon", "g", "cg", "t", "t", 3, 0.5),
     mos("pmos", "MPxs", "nx", "vs2", "x", "vdd", 0.5, 0.5),
     cap("Cnx", "nx", "vss", 1.8),
     mos("nmos", "MNx", "nx", "z", "b", "vss", 1, 0.6),
@@ -87,6 +91,47 @@ BOOTSTRAP = [
     mos("pmos", "MPx", "x", "mpxg", "vdd", "vdd", 2, 0.5),
     mos("pmos", "MPtb", "z", "x", "t", "t", 3, 0.5),
     mos("nmos", "MNtb", "z", "x", "b", "vss", 0.5, 0.6),
+]
+
+
+# Cut-off of rule 11, inside the t-b domain: the command enters a latch through a capacitor,
+# MPcon turns off, and then the pull device takes g down to b while b still holds vin
+DOMAIN = [
+    # latch, skewed for a low trip point on L; L sits at b in track, so the command capacitor
+    # adds nothing to t (U1)
+    # the pull-up of lt is cut by the reset, so that MNrst does not fight it and drain Cboot
+    mos("pmos", "MPl1s", "lts", "zb", "t", "t", 2, 0.5),
+    mos("pmos", "MPl1", "lt", "lb", "lts", "t", 2, 0.5),
+    mos("nmos", "MNl1", "lt", "lb", "b", "vss", 0.5, 2),
+    mos("pmos", "MPl2", "lb", "lt", "t", "t", 0.5, 2),
+    mos("nmos", "MNl2", "lb", "lt", "b", "vss", 2, 0.6),
+    cap("Ccmd", "cmd", "lt", 5.11),
+    # the complement into b, so that the kick does not lift the whole domain
+    cap("Ccmb", "cmdb", "b", 2.66),
+    # reset of the latch and hold-off of the pull device, by NOT z delayed (U3, T4)
+    # zb, NOT z, cuts the pull-up of lt at once when z falls; zbd, NOT z with slow edges, resets
+    # the latch and holds the pull device off about 1 ns later, so that the two never overlap, and
+    # it holds lt and pg at b for the first ns of track, while the boost lifts b and Ccmd loads lt
+    mos("pmos", "MPzf", "zb", "z", "t", "t", 0.5, 0.5),
+    mos("nmos", "MNzf", "zb", "z", "b", "vss", 0.5, 0.6),
+    mos("pmos", "MPzb", "zbd", "z", "t", "t", 0.3, 2),
+    mos("nmos", "MNzb", "zbd", "z", "b", "vss", 0.3, 2),
+    mos("nmos", "MNrst", "lt", "zbd", "b", "vss", 4, 0.6),
+    # MPcon's gate, NAND(lb, z); z falls last, so its nmos is next to the output
+    mos("pmos", "MPcg1", "cg", "lb", "t", "t", 1, 0.5),
+    mos("pmos", "MPcg2", "cg", "z", "t", "t", 1, 0.5),
+    mos("nmos", "MNcg1", "cg", "z", "ncg", "vss", 1, 0.6),
+    mos("nmos", "MNcg2", "ncg", "lb", "b", "vss", 1, 0.6),
+    # the pull device's gate: an inverter powered from the latch node, behind a slow fall of
+    # cgb, so that it conducts only after MPcon is off and never in track
+    mos("pmos", "MPcgb", "cgb", "cg", "t", "t", 0.5, 0.5),
+    mos("nmos", "MNcgb", "cgb", "cg", "b", "vss", 0.3, 2),
+    mos("pmos", "MPpg", "pg", "cgb", "lt", "t", 1, 0.5),
+    mos("nmos", "MNpg", "pg", "cgb", "b", "vss", 0.5, 0.6),
+    mos("nmos", "MNpoff", "pg", "zbd", "b", "vss", 1, 0.6),
+    mos("nmos", "MNpull", "g", "pg", "b", "vss", 2, 0.6),
+    # bypass of the rppd while g's charge leaves the domain, cut when the transmission gate opens
+    mos("nmos", "MNbyp", "ntg", "lt", "b", "vss", 2, 0.6),
 ]
 
 # Gate discharge, pre-charge and sense
@@ -100,7 +145,8 @@ GATE = [
     mos("pmos", "Ma", "p", "vs1", "vdd", "vdd", 2, 0.5),
     mos("pmos", "Mblk", "g", "z", "p", "t", 1, 0.5),
     cap("Cp", "p", "vdd", 4.4),
-    mos("nmos", "MNsense", "g", "vdd", "gs", "vss", 1, 0.6),
+    # gated by x, not vdd, so that it does not load g while g falls to vin at the cut-off
+    mos("nmos", "MNsense", "g", "x", "gs", "vss", 1, 0.6),
     # Keep the keeper long and narrow, so that MNsense pulls gs down against it at the hold edge
     mos("pmos", "MPkeep", "gs", "gsb", "vdd", "vdd", 0.3, 2),
 ]
@@ -125,6 +171,8 @@ CONTROL = [
     delay("xhb3", "hb1", "hb3", DELAY_LONG),
     delay("xhb35", "hb3", "hb35", DELAY_SHORT),
     delay("xhb6", "hb35", "hb6", DELAY_LONG),
+    delay("xhb8", "hb6", "hb8", DELAY_LONG),
+    delay("xhb10", "hb8", "hb10", DELAY_LONG),
 
     # Buffer the delay taps that enter a two-input gate, because the gate's series device kicks a
     # weak delay output 0.5 V past the rail when the other input switches
@@ -132,6 +180,20 @@ CONTROL = [
     inverter("xhb1s", "hb1n", "hb1s"),
     inverter("xhb35i", "hb35", "hb35n"),
     inverter("xhb35s", "hb35n", "hb35s"),
+    inverter("xhb8i", "hb8", "hb8n"),
+    inverter("xhb8s", "hb8n", "hb8s"),
+    inverter("xhb3i", "hb3", "hb3b"),
+
+    # transmission gate, open from hb35 into hold, after the cut-off of rule 11, and closed again
+    # with hb at the start of track
+    # with its own buffer: on the shared one, the series devices of this gate and of xhdo kicked the
+    # tap 0.3 V below ground together at the start of track
+    inverter("xhb35t", "hb35n", "hb35t"),
+    gate2("or2", "xtgn", "hb", "hb35t", "tgn"),
+    inverter("xtgp", "tgn", "tgp"),
+    # MNbot: VS2 AND NOT tgn, so b is grounded only after the transmission gate has opened;
+    # vs2b rises last at the start of track, so it is next to the output
+    gate2("nor2", "xbotg", "tgn", "vs2b", "botg"),
 
     # Slow the hbx inverter, so that VS2 rises after Mbp has opened at the hold edge
     # Keep this NAND small: its series device next to the output is on hb1s, and its channel kicked
@@ -150,16 +212,25 @@ CONTROL = [
     cap("Chdo", "hdo", "vss", 2.6),
 
     # bottom-plate switch, open for the first taps of hold
-    inverter("xhb6b", "hb6", "hb6b"),
-    cell("nor2", "xsb", {"a": "hb6b", "b": "hb", "y": "sb"}, "wn=2u wp=4u lnmos=0.6u lpmos=0.5u"),
+    cell("nor2", "xsb", {"a": "hb3b", "b": "hb", "y": "sb"}, "wn=2u wp=4u lnmos=0.6u lpmos=0.5u"),
     cell("inverter", "xs", {"a": "sb", "y": "s"}, "drive=4 " + LOGIC),
+
+    # cut-off command into the domain latch: rises with the fall of hbx, just after Mbp opens,
+    # and falls slowly with hb14, after the latch is reset and b is grounded
+    inverter("xhb10b", "hb10", "hb10b"),
+    cell("nor2", "xcmd", {"a": "hb10b", "b": "hbx", "y": "cmd"}, "wn=0.3u wp=2u lnmos=2u lpmos=0.5u"),
+    # MNtg holds the input node only from hb10 on, after the latch and its bypass are reset, so
+    # that it never grounds b through the bypass
+    inverter("xhb10s", "hb10b", "hb10s"),
+    inverter("xcmdb", "cmd", "cmdb"),
+    gate2("nor2", "xtgh", "hb", "hb10s", "tgh"),
 
     # Mb: NOT VS2 OR (h AND NOT hd), where k is low from the hold edge until hd. Its track term
     # waits for MPx's gate, so that Mb turns on only after MPx is off. In each NAND the input that
     # falls last is on the device next to the output, and in each NOR the input that rises last,
     # so that no series node is left floating when the device next to the rail turns off; such a
     # node was pumped 0.4 V past the rail and put 3.7 V on the device above it.
-    gate2("nand2", "xk", "hb3", "h", "k"),
+    gate2("nand2", "xk", "hb8s", "h", "k"),
     gate2("nand2", "xr", "vs2b", "mpxg", "r"),
     gate2("nand2", "xmbg", "r", "k", "mbg"),
 
@@ -173,11 +244,11 @@ CONTROL = [
 
 NOTES = {"track_hold": ("Written by track_hold_sch.py: edit that script and run it again. "
         "Bootstrapped switch with pre-charge (Ma, Mblk), bottom-plate sampling (Mbp) and the interlocks of "
-        "rules 1 to 10. MS is cut off by the two-step turn-off of rule 5 (MNbot grounds b, then MNoff on hdo "
-        "finishes g through MNcas). The one-fall cut-off of rule 11, with its pull device, domain latch and "
-        "MPcon's own gate node, is left for a later issue, so MPcon's gate is x. "
-        "hd is h AND (h delayed by hb1 and hb3); it appears as k (Mb) and hdm (MPx). "
-        "The transmission gate (MTGn on hb, MTGp on h) opens 0.1 ns before Mbp at tt, and VS2 rises 0.3 ns after it."),
+        "rules 1 to 10. MS is cut off by one fall of g (rule 11): at the hold edge Mbp opens, the command cmd "
+        "sets the latch (lt, lb) inside the t-b domain through Ccmd, MPcon's gate cg rises to t, and the pull "
+        "device MNpull takes g to b while b still holds vin. Mbp closes again from hb3, the transmission gate "
+        "opens from hb35, MNbot then grounds b and g with it, x is released from hb8, and zbd resets the latch "
+        "and holds the pull device off. MNcas and MNoff hold g at 0 V in hold."),
     "track_hold_conv": (
         "Written by track_hold_sch.py: edit that script and run it again. "
         "Conventional bootstrapped switch of Fig. 2 of the reference, for comparison with track_hold: the same "
@@ -194,11 +265,11 @@ PRECHARGE_ONLY = {"Ma", "Mblk", "Cp", "MNsense", "MPkeep", "xgsb", "xgd", "xvs1"
 def groups(cell):
     """The instance groups of cell: the pre-charged switch, or the conventional one without Ma."""
     if cell == "track_hold":
-        return [SAMPLING, BOOTSTRAP, GATE, CONTROL]
+        return [SAMPLING, BOOTSTRAP, DOMAIN, GATE, CONTROL]
     if cell != "track_hold_conv":
         raise ValueError(f"unknown cell {cell}")
-    kept = [[entry for entry in group if entry[1] not in PRECHARGE_ONLY] for group in (SAMPLING, BOOTSTRAP, GATE, CONTROL)]
-    kept[3].append(inverter("xvs2", "hbx", "vs2"))
+    kept = [[entry for entry in group if entry[1] not in PRECHARGE_ONLY] for group in (SAMPLING, BOOTSTRAP, DOMAIN, GATE, CONTROL)]
+    kept[4].append(inverter("xvs2", "hbx", "vs2"))
     return kept
 
 

@@ -61,27 +61,35 @@ XCload_p3_hi vout_p3_hi 0 cap_cmim w=3.6u l=3.6u m=1
 .nodeset v(xdut_p0_lo.g)=0 v(xdut_p0_lo.t)=3.3 v(xdut_p0_lo.b)=0 v(xdut_p0_lo.x)=3.3 v(xdut_p0_lo.z)=0 v(xdut_p0_lo.h)=3.3
 + v(xdut_p0_lo.hb)=0 v(xdut_p0_lo.vs1)=3.3 v(xdut_p0_lo.vs2)=3.3 v(xdut_p0_lo.s)=3.3 v(xdut_p0_lo.bp)=0 v(xdut_p0_lo.m)=0
 + v(xdut_p0_lo.hdo)=3.3 v(xdut_p0_lo.mpxg)=0 v(xdut_p0_lo.mbg)=0 v(xdut_p0_lo.gs)=0 v(xdut_p0_lo.gd)=0 v(xdut_p0_lo.hbx)=0
++ v(xdut_p0_lo.lt)=0 v(xdut_p0_lo.lb)=3.3 v(xdut_p0_lo.cg)=3.3 v(xdut_p0_lo.zbd)=3.3 v(xdut_p0_lo.pg)=0 v(xdut_p0_lo.cgb)=0 v(xdut_p0_lo.cmd)=0 v(xdut_p0_lo.tgh)=3.3 v(xdut_p0_lo.tgn)=0 v(xdut_p0_lo.tgp)=3.3 v(xdut_p0_lo.botg)=3.3 v(xdut_p0_lo.nr)=0 v(xdut_p0_lo.lts)=3.3 v(xdut_p0_lo.cmdb)=3.3 v(xdut_p0_lo.zb)=3.3
 .nodeset v(xdut_p0_hi.g)=0 v(xdut_p0_hi.t)=3.3 v(xdut_p0_hi.b)=0 v(xdut_p0_hi.x)=3.3 v(xdut_p0_hi.z)=0 v(xdut_p0_hi.h)=3.3
 + v(xdut_p0_hi.hb)=0 v(xdut_p0_hi.vs1)=3.3 v(xdut_p0_hi.vs2)=3.3 v(xdut_p0_hi.s)=3.3 v(xdut_p0_hi.bp)=0 v(xdut_p0_hi.m)=0
 + v(xdut_p0_hi.hdo)=3.3 v(xdut_p0_hi.mpxg)=0 v(xdut_p0_hi.mbg)=0 v(xdut_p0_hi.gs)=0 v(xdut_p0_hi.gd)=0 v(xdut_p0_hi.hbx)=0
++ v(xdut_p0_hi.lt)=0 v(xdut_p0_hi.lb)=3.3 v(xdut_p0_hi.cg)=3.3 v(xdut_p0_hi.zbd)=3.3 v(xdut_p0_hi.pg)=0 v(xdut_p0_hi.cgb)=0 v(xdut_p0_hi.cmd)=0 v(xdut_p0_hi.tgh)=3.3 v(xdut_p0_hi.tgn)=0 v(xdut_p0_hi.tgp)=3.3 v(xdut_p0_hi.botg)=3.3 v(xdut_p0_hi.nr)=0 v(xdut_p0_hi.lts)=3.3 v(xdut_p0_hi.cmdb)=3.3 v(xdut_p0_hi.zb)=3.3
 .nodeset v(xdut_p1_lo.g)=0 v(xdut_p1_lo.t)=3.3 v(xdut_p1_lo.b)=0 v(xdut_p1_lo.x)=3.3 v(xdut_p1_lo.z)=0 v(xdut_p1_lo.h)=3.3
 + v(xdut_p1_lo.hb)=0 v(xdut_p1_lo.vs1)=3.3 v(xdut_p1_lo.vs2)=3.3 v(xdut_p1_lo.s)=3.3 v(xdut_p1_lo.bp)=0 v(xdut_p1_lo.m)=0
 + v(xdut_p1_lo.hdo)=3.3 v(xdut_p1_lo.mpxg)=0 v(xdut_p1_lo.mbg)=0 v(xdut_p1_lo.gs)=0 v(xdut_p1_lo.gd)=0 v(xdut_p1_lo.hbx)=0
++ v(xdut_p1_lo.lt)=0 v(xdut_p1_lo.lb)=3.3 v(xdut_p1_lo.cg)=3.3 v(xdut_p1_lo.zbd)=3.3 v(xdut_p1_lo.pg)=0 v(xdut_p1_lo.cgb)=0 v(xdut_p1_lo.cmd)=0 v(xdut_p1_lo.tgh)=3.3 v(xdut_p1_lo.tgn)=0 v(xdut_p1_lo.tgp)=3.3 v(xdut_p1_lo.botg)=3.3 v(xdut_p1_lo.nr)=0 v(xdut_p1_lo.lts)=3.3 v(xdut_p1_lo.cmdb)=3.3 v(xdut_p1_lo.zb)=3.3
 .nodeset v(xdut_p1_hi.g)=0 v(xdut_p1_hi.t)=3.3 v(xdut_p1_hi.b)=0 v(xdut_p1_hi.x)=3.3 v(xdut_p1_hi.z)=0 v(xdut_p1_hi.h)=3.3
 + v(xdut_p1_hi.hb)=0 v(xdut_p1_hi.vs1)=3.3 v(xdut_p1_hi.vs2)=3.3 v(xdut_p1_hi.s)=3.3 v(xdut_p1_hi.bp)=0 v(xdut_p1_hi.m)=0
 + v(xdut_p1_hi.hdo)=3.3 v(xdut_p1_hi.mpxg)=0 v(xdut_p1_hi.mbg)=0 v(xdut_p1_hi.gs)=0 v(xdut_p1_hi.gd)=0 v(xdut_p1_hi.hbx)=0
++ v(xdut_p1_hi.lt)=0 v(xdut_p1_hi.lb)=3.3 v(xdut_p1_hi.cg)=3.3 v(xdut_p1_hi.zbd)=3.3 v(xdut_p1_hi.pg)=0 v(xdut_p1_hi.cgb)=0 v(xdut_p1_hi.cmd)=0 v(xdut_p1_hi.tgh)=3.3 v(xdut_p1_hi.tgn)=0 v(xdut_p1_hi.tgp)=3.3 v(xdut_p1_hi.botg)=3.3 v(xdut_p1_hi.nr)=0 v(xdut_p1_hi.lts)=3.3 v(xdut_p1_hi.cmdb)=3.3 v(xdut_p1_hi.zb)=3.3
 .nodeset v(xdut_p2_lo.g)=0 v(xdut_p2_lo.t)=3.3 v(xdut_p2_lo.b)=0 v(xdut_p2_lo.x)=3.3 v(xdut_p2_lo.z)=0 v(xdut_p2_lo.h)=3.3
 + v(xdut_p2_lo.hb)=0 v(xdut_p2_lo.vs1)=3.3 v(xdut_p2_lo.vs2)=3.3 v(xdut_p2_lo.s)=3.3 v(xdut_p2_lo.bp)=0 v(xdut_p2_lo.m)=0
 + v(xdut_p2_lo.hdo)=3.3 v(xdut_p2_lo.mpxg)=0 v(xdut_p2_lo.mbg)=0 v(xdut_p2_lo.gs)=0 v(xdut_p2_lo.gd)=0 v(xdut_p2_lo.hbx)=0
++ v(xdut_p2_lo.lt)=0 v(xdut_p2_lo.lb)=3.3 v(xdut_p2_lo.cg)=3.3 v(xdut_p2_lo.zbd)=3.3 v(xdut_p2_lo.pg)=0 v(xdut_p2_lo.cgb)=0 v(xdut_p2_lo.cmd)=0 v(xdut_p2_lo.tgh)=3.3 v(xdut_p2_lo.tgn)=0 v(xdut_p2_lo.tgp)=3.3 v(xdut_p2_lo.botg)=3.3 v(xdut_p2_lo.nr)=0 v(xdut_p2_lo.lts)=3.3 v(xdut_p2_lo.cmdb)=3.3 v(xdut_p2_lo.zb)=3.3
 .nodeset v(xdut_p2_hi.g)=0 v(xdut_p2_hi.t)=3.3 v(xdut_p2_hi.b)=0 v(xdut_p2_hi.x)=3.3 v(xdut_p2_hi.z)=0 v(xdut_p2_hi.h)=3.3
 + v(xdut_p2_hi.hb)=0 v(xdut_p2_hi.vs1)=3.3 v(xdut_p2_hi.vs2)=3.3 v(xdut_p2_hi.s)=3.3 v(xdut_p2_hi.bp)=0 v(xdut_p2_hi.m)=0
 + v(xdut_p2_hi.hdo)=3.3 v(xdut_p2_hi.mpxg)=0 v(xdut_p2_hi.mbg)=0 v(xdut_p2_hi.gs)=0 v(xdut_p2_hi.gd)=0 v(xdut_p2_hi.hbx)=0
++ v(xdut_p2_hi.lt)=0 v(xdut_p2_hi.lb)=3.3 v(xdut_p2_hi.cg)=3.3 v(xdut_p2_hi.zbd)=3.3 v(xdut_p2_hi.pg)=0 v(xdut_p2_hi.cgb)=0 v(xdut_p2_hi.cmd)=0 v(xdut_p2_hi.tgh)=3.3 v(xdut_p2_hi.tgn)=0 v(xdut_p2_hi.tgp)=3.3 v(xdut_p2_hi.botg)=3.3 v(xdut_p2_hi.nr)=0 v(xdut_p2_hi.lts)=3.3 v(xdut_p2_hi.cmdb)=3.3 v(xdut_p2_hi.zb)=3.3
 .nodeset v(xdut_p3_lo.g)=0 v(xdut_p3_lo.t)=3.3 v(xdut_p3_lo.b)=0 v(xdut_p3_lo.x)=3.3 v(xdut_p3_lo.z)=0 v(xdut_p3_lo.h)=3.3
 + v(xdut_p3_lo.hb)=0 v(xdut_p3_lo.vs1)=3.3 v(xdut_p3_lo.vs2)=3.3 v(xdut_p3_lo.s)=3.3 v(xdut_p3_lo.bp)=0 v(xdut_p3_lo.m)=0
 + v(xdut_p3_lo.hdo)=3.3 v(xdut_p3_lo.mpxg)=0 v(xdut_p3_lo.mbg)=0 v(xdut_p3_lo.gs)=0 v(xdut_p3_lo.gd)=0 v(xdut_p3_lo.hbx)=0
++ v(xdut_p3_lo.lt)=0 v(xdut_p3_lo.lb)=3.3 v(xdut_p3_lo.cg)=3.3 v(xdut_p3_lo.zbd)=3.3 v(xdut_p3_lo.pg)=0 v(xdut_p3_lo.cgb)=0 v(xdut_p3_lo.cmd)=0 v(xdut_p3_lo.tgh)=3.3 v(xdut_p3_lo.tgn)=0 v(xdut_p3_lo.tgp)=3.3 v(xdut_p3_lo.botg)=3.3 v(xdut_p3_lo.nr)=0 v(xdut_p3_lo.lts)=3.3 v(xdut_p3_lo.cmdb)=3.3 v(xdut_p3_lo.zb)=3.3
 .nodeset v(xdut_p3_hi.g)=0 v(xdut_p3_hi.t)=3.3 v(xdut_p3_hi.b)=0 v(xdut_p3_hi.x)=3.3 v(xdut_p3_hi.z)=0 v(xdut_p3_hi.h)=3.3
 + v(xdut_p3_hi.hb)=0 v(xdut_p3_hi.vs1)=3.3 v(xdut_p3_hi.vs2)=3.3 v(xdut_p3_hi.s)=3.3 v(xdut_p3_hi.bp)=0 v(xdut_p3_hi.m)=0
 + v(xdut_p3_hi.hdo)=3.3 v(xdut_p3_hi.mpxg)=0 v(xdut_p3_hi.mbg)=0 v(xdut_p3_hi.gs)=0 v(xdut_p3_hi.gd)=0 v(xdut_p3_hi.hbx)=0
++ v(xdut_p3_hi.lt)=0 v(xdut_p3_hi.lb)=3.3 v(xdut_p3_hi.cg)=3.3 v(xdut_p3_hi.zbd)=3.3 v(xdut_p3_hi.pg)=0 v(xdut_p3_hi.cgb)=0 v(xdut_p3_hi.cmd)=0 v(xdut_p3_hi.tgh)=3.3 v(xdut_p3_hi.tgn)=0 v(xdut_p3_hi.tgp)=3.3 v(xdut_p3_hi.botg)=3.3 v(xdut_p3_hi.nr)=0 v(xdut_p3_hi.lts)=3.3 v(xdut_p3_hi.cmdb)=3.3 v(xdut_p3_hi.zb)=3.3
 
 * The held values are compared to 1 mV, so the charge of each hold edge must be integrated to
 * well within that: at the default reltol of 1e-3 the held value at ss_cold moved by 4 mV from

@@ -67,38 +67,47 @@ XCload_3p05 vout_3p05 0 cap_cmim w=3.6u l=3.6u m=1
 + v(xdut_0p25.hb)=0 v(xdut_0p25.vs1)=3.3 v(xdut_0p25.vs2)=3.3 v(xdut_0p25.vs2b)=0 v(xdut_0p25.s)=3.3 v(xdut_0p25.bp)=0
 + v(xdut_0p25.m)=0 v(xdut_0p25.hdo)=3.3 v(xdut_0p25.mpxg)=0 v(xdut_0p25.mbg)=0 v(xdut_0p25.k)=3.3 v(xdut_0p25.ntg)=0
 + v(xdut_0p25.gs)=0 v(xdut_0p25.gd)=0 v(xdut_0p25.gsb)=3.3 v(xdut_0p25.hbx)=0 v(xdut_0p25.hbxb)=3.3
++ v(xdut_0p25.lt)=0 v(xdut_0p25.lb)=3.3 v(xdut_0p25.cg)=3.3 v(xdut_0p25.zbd)=3.3 v(xdut_0p25.pg)=0 v(xdut_0p25.cgb)=0 v(xdut_0p25.cmd)=0 v(xdut_0p25.tgh)=3.3 v(xdut_0p25.tgn)=0 v(xdut_0p25.tgp)=3.3 v(xdut_0p25.botg)=3.3 v(xdut_0p25.nr)=0 v(xdut_0p25.lts)=3.3 v(xdut_0p25.cmdb)=3.3 v(xdut_0p25.zb)=3.3
 .nodeset v(xdut_0p60.g)=0 v(xdut_0p60.t)=3.3 v(xdut_0p60.b)=0 v(xdut_0p60.x)=3.3 v(xdut_0p60.z)=0 v(xdut_0p60.h)=3.3
 + v(xdut_0p60.hb)=0 v(xdut_0p60.vs1)=3.3 v(xdut_0p60.vs2)=3.3 v(xdut_0p60.vs2b)=0 v(xdut_0p60.s)=3.3 v(xdut_0p60.bp)=0
 + v(xdut_0p60.m)=0 v(xdut_0p60.hdo)=3.3 v(xdut_0p60.mpxg)=0 v(xdut_0p60.mbg)=0 v(xdut_0p60.k)=3.3 v(xdut_0p60.ntg)=0
 + v(xdut_0p60.gs)=0 v(xdut_0p60.gd)=0 v(xdut_0p60.gsb)=3.3 v(xdut_0p60.hbx)=0 v(xdut_0p60.hbxb)=3.3
++ v(xdut_0p60.lt)=0 v(xdut_0p60.lb)=3.3 v(xdut_0p60.cg)=3.3 v(xdut_0p60.zbd)=3.3 v(xdut_0p60.pg)=0 v(xdut_0p60.cgb)=0 v(xdut_0p60.cmd)=0 v(xdut_0p60.tgh)=3.3 v(xdut_0p60.tgn)=0 v(xdut_0p60.tgp)=3.3 v(xdut_0p60.botg)=3.3 v(xdut_0p60.nr)=0 v(xdut_0p60.lts)=3.3 v(xdut_0p60.cmdb)=3.3 v(xdut_0p60.zb)=3.3
 .nodeset v(xdut_0p95.g)=0 v(xdut_0p95.t)=3.3 v(xdut_0p95.b)=0 v(xdut_0p95.x)=3.3 v(xdut_0p95.z)=0 v(xdut_0p95.h)=3.3
 + v(xdut_0p95.hb)=0 v(xdut_0p95.vs1)=3.3 v(xdut_0p95.vs2)=3.3 v(xdut_0p95.vs2b)=0 v(xdut_0p95.s)=3.3 v(xdut_0p95.bp)=0
 + v(xdut_0p95.m)=0 v(xdut_0p95.hdo)=3.3 v(xdut_0p95.mpxg)=0 v(xdut_0p95.mbg)=0 v(xdut_0p95.k)=3.3 v(xdut_0p95.ntg)=0
 + v(xdut_0p95.gs)=0 v(xdut_0p95.gd)=0 v(xdut_0p95.gsb)=3.3 v(xdut_0p95.hbx)=0 v(xdut_0p95.hbxb)=3.3
++ v(xdut_0p95.lt)=0 v(xdut_0p95.lb)=3.3 v(xdut_0p95.cg)=3.3 v(xdut_0p95.zbd)=3.3 v(xdut_0p95.pg)=0 v(xdut_0p95.cgb)=0 v(xdut_0p95.cmd)=0 v(xdut_0p95.tgh)=3.3 v(xdut_0p95.tgn)=0 v(xdut_0p95.tgp)=3.3 v(xdut_0p95.botg)=3.3 v(xdut_0p95.nr)=0 v(xdut_0p95.lts)=3.3 v(xdut_0p95.cmdb)=3.3 v(xdut_0p95.zb)=3.3
 .nodeset v(xdut_1p30.g)=0 v(xdut_1p30.t)=3.3 v(xdut_1p30.b)=0 v(xdut_1p30.x)=3.3 v(xdut_1p30.z)=0 v(xdut_1p30.h)=3.3
 + v(xdut_1p30.hb)=0 v(xdut_1p30.vs1)=3.3 v(xdut_1p30.vs2)=3.3 v(xdut_1p30.vs2b)=0 v(xdut_1p30.s)=3.3 v(xdut_1p30.bp)=0
 + v(xdut_1p30.m)=0 v(xdut_1p30.hdo)=3.3 v(xdut_1p30.mpxg)=0 v(xdut_1p30.mbg)=0 v(xdut_1p30.k)=3.3 v(xdut_1p30.ntg)=0
 + v(xdut_1p30.gs)=0 v(xdut_1p30.gd)=0 v(xdut_1p30.gsb)=3.3 v(xdut_1p30.hbx)=0 v(xdut_1p30.hbxb)=3.3
++ v(xdut_1p30.lt)=0 v(xdut_1p30.lb)=3.3 v(xdut_1p30.cg)=3.3 v(xdut_1p30.zbd)=3.3 v(xdut_1p30.pg)=0 v(xdut_1p30.cgb)=0 v(xdut_1p30.cmd)=0 v(xdut_1p30.tgh)=3.3 v(xdut_1p30.tgn)=0 v(xdut_1p30.tgp)=3.3 v(xdut_1p30.botg)=3.3 v(xdut_1p30.nr)=0 v(xdut_1p30.lts)=3.3 v(xdut_1p30.cmdb)=3.3 v(xdut_1p30.zb)=3.3
 .nodeset v(xdut_1p65.g)=0 v(xdut_1p65.t)=3.3 v(xdut_1p65.b)=0 v(xdut_1p65.x)=3.3 v(xdut_1p65.z)=0 v(xdut_1p65.h)=3.3
 + v(xdut_1p65.hb)=0 v(xdut_1p65.vs1)=3.3 v(xdut_1p65.vs2)=3.3 v(xdut_1p65.vs2b)=0 v(xdut_1p65.s)=3.3 v(xdut_1p65.bp)=0
 + v(xdut_1p65.m)=0 v(xdut_1p65.hdo)=3.3 v(xdut_1p65.mpxg)=0 v(xdut_1p65.mbg)=0 v(xdut_1p65.k)=3.3 v(xdut_1p65.ntg)=0
 + v(xdut_1p65.gs)=0 v(xdut_1p65.gd)=0 v(xdut_1p65.gsb)=3.3 v(xdut_1p65.hbx)=0 v(xdut_1p65.hbxb)=3.3
++ v(xdut_1p65.lt)=0 v(xdut_1p65.lb)=3.3 v(xdut_1p65.cg)=3.3 v(xdut_1p65.zbd)=3.3 v(xdut_1p65.pg)=0 v(xdut_1p65.cgb)=0 v(xdut_1p65.cmd)=0 v(xdut_1p65.tgh)=3.3 v(xdut_1p65.tgn)=0 v(xdut_1p65.tgp)=3.3 v(xdut_1p65.botg)=3.3 v(xdut_1p65.nr)=0 v(xdut_1p65.lts)=3.3 v(xdut_1p65.cmdb)=3.3 v(xdut_1p65.zb)=3.3
 .nodeset v(xdut_2p00.g)=0 v(xdut_2p00.t)=3.3 v(xdut_2p00.b)=0 v(xdut_2p00.x)=3.3 v(xdut_2p00.z)=0 v(xdut_2p00.h)=3.3
 + v(xdut_2p00.hb)=0 v(xdut_2p00.vs1)=3.3 v(xdut_2p00.vs2)=3.3 v(xdut_2p00.vs2b)=0 v(xdut_2p00.s)=3.3 v(xdut_2p00.bp)=0
 + v(xdut_2p00.m)=0 v(xdut_2p00.hdo)=3.3 v(xdut_2p00.mpxg)=0 v(xdut_2p00.mbg)=0 v(xdut_2p00.k)=3.3 v(xdut_2p00.ntg)=0
 + v(xdut_2p00.gs)=0 v(xdut_2p00.gd)=0 v(xdut_2p00.gsb)=3.3 v(xdut_2p00.hbx)=0 v(xdut_2p00.hbxb)=3.3
++ v(xdut_2p00.lt)=0 v(xdut_2p00.lb)=3.3 v(xdut_2p00.cg)=3.3 v(xdut_2p00.zbd)=3.3 v(xdut_2p00.pg)=0 v(xdut_2p00.cgb)=0 v(xdut_2p00.cmd)=0 v(xdut_2p00.tgh)=3.3 v(xdut_2p00.tgn)=0 v(xdut_2p00.tgp)=3.3 v(xdut_2p00.botg)=3.3 v(xdut_2p00.nr)=0 v(xdut_2p00.lts)=3.3 v(xdut_2p00.cmdb)=3.3 v(xdut_2p00.zb)=3.3
 .nodeset v(xdut_2p35.g)=0 v(xdut_2p35.t)=3.3 v(xdut_2p35.b)=0 v(xdut_2p35.x)=3.3 v(xdut_2p35.z)=0 v(xdut_2p35.h)=3.3
 + v(xdut_2p35.hb)=0 v(xdut_2p35.vs1)=3.3 v(xdut_2p35.vs2)=3.3 v(xdut_2p35.vs2b)=0 v(xdut_2p35.s)=3.3 v(xdut_2p35.bp)=0
 + v(xdut_2p35.m)=0 v(xdut_2p35.hdo)=3.3 v(xdut_2p35.mpxg)=0 v(xdut_2p35.mbg)=0 v(xdut_2p35.k)=3.3 v(xdut_2p35.ntg)=0
 + v(xdut_2p35.gs)=0 v(xdut_2p35.gd)=0 v(xdut_2p35.gsb)=3.3 v(xdut_2p35.hbx)=0 v(xdut_2p35.hbxb)=3.3
++ v(xdut_2p35.lt)=0 v(xdut_2p35.lb)=3.3 v(xdut_2p35.cg)=3.3 v(xdut_2p35.zbd)=3.3 v(xdut_2p35.pg)=0 v(xdut_2p35.cgb)=0 v(xdut_2p35.cmd)=0 v(xdut_2p35.tgh)=3.3 v(xdut_2p35.tgn)=0 v(xdut_2p35.tgp)=3.3 v(xdut_2p35.botg)=3.3 v(xdut_2p35.nr)=0 v(xdut_2p35.lts)=3.3 v(xdut_2p35.cmdb)=3.3 v(xdut_2p35.zb)=3.3
 .nodeset v(xdut_2p70.g)=0 v(xdut_2p70.t)=3.3 v(xdut_2p70.b)=0 v(xdut_2p70.x)=3.3 v(xdut_2p70.z)=0 v(xdut_2p70.h)=3.3
 + v(xdut_2p70.hb)=0 v(xdut_2p70.vs1)=3.3 v(xdut_2p70.vs2)=3.3 v(xdut_2p70.vs2b)=0 v(xdut_2p70.s)=3.3 v(xdut_2p70.bp)=0
 + v(xdut_2p70.m)=0 v(xdut_2p70.hdo)=3.3 v(xdut_2p70.mpxg)=0 v(xdut_2p70.mbg)=0 v(xdut_2p70.k)=3.3 v(xdut_2p70.ntg)=0
 + v(xdut_2p70.gs)=0 v(xdut_2p70.gd)=0 v(xdut_2p70.gsb)=3.3 v(xdut_2p70.hbx)=0 v(xdut_2p70.hbxb)=3.3
++ v(xdut_2p70.lt)=0 v(xdut_2p70.lb)=3.3 v(xdut_2p70.cg)=3.3 v(xdut_2p70.zbd)=3.3 v(xdut_2p70.pg)=0 v(xdut_2p70.cgb)=0 v(xdut_2p70.cmd)=0 v(xdut_2p70.tgh)=3.3 v(xdut_2p70.tgn)=0 v(xdut_2p70.tgp)=3.3 v(xdut_2p70.botg)=3.3 v(xdut_2p70.nr)=0 v(xdut_2p70.lts)=3.3 v(xdut_2p70.cmdb)=3.3 v(xdut_2p70.zb)=3.3
 .nodeset v(xdut_3p05.g)=0 v(xdut_3p05.t)=3.3 v(xdut_3p05.b)=0 v(xdut_3p05.x)=3.3 v(xdut_3p05.z)=0 v(xdut_3p05.h)=3.3
 + v(xdut_3p05.hb)=0 v(xdut_3p05.vs1)=3.3 v(xdut_3p05.vs2)=3.3 v(xdut_3p05.vs2b)=0 v(xdut_3p05.s)=3.3 v(xdut_3p05.bp)=0
 + v(xdut_3p05.m)=0 v(xdut_3p05.hdo)=3.3 v(xdut_3p05.mpxg)=0 v(xdut_3p05.mbg)=0 v(xdut_3p05.k)=3.3 v(xdut_3p05.ntg)=0
 + v(xdut_3p05.gs)=0 v(xdut_3p05.gd)=0 v(xdut_3p05.gsb)=3.3 v(xdut_3p05.hbx)=0 v(xdut_3p05.hbxb)=3.3
++ v(xdut_3p05.lt)=0 v(xdut_3p05.lb)=3.3 v(xdut_3p05.cg)=3.3 v(xdut_3p05.zbd)=3.3 v(xdut_3p05.pg)=0 v(xdut_3p05.cgb)=0 v(xdut_3p05.cmd)=0 v(xdut_3p05.tgh)=3.3 v(xdut_3p05.tgn)=0 v(xdut_3p05.tgp)=3.3 v(xdut_3p05.botg)=3.3 v(xdut_3p05.nr)=0 v(xdut_3p05.lts)=3.3 v(xdut_3p05.cmdb)=3.3 v(xdut_3p05.zb)=3.3
 * ---- end of start nodes ----
 
 * The pedestal is a difference of a few mV on held values, so the charge of each hold edge must be

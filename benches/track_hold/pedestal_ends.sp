@@ -29,6 +29,7 @@ XCload vout 0 cap_cmim w=3.6u l=3.6u m=1
 + v(xdut.hb)=0 v(xdut.vs1)=3.3 v(xdut.vs2)=3.3 v(xdut.vs2b)=0 v(xdut.s)=3.3 v(xdut.bp)=0
 + v(xdut.m)=0 v(xdut.hdo)=3.3 v(xdut.mpxg)=0 v(xdut.mbg)=0 v(xdut.k)=3.3 v(xdut.ntg)=0
 + v(xdut.gs)=0 v(xdut.gd)=0 v(xdut.gsb)=3.3 v(xdut.hbx)=0 v(xdut.hbxb)=3.3
++ v(xdut.lt)=0 v(xdut.lb)=3.3 v(xdut.cg)=3.3 v(xdut.zbd)=3.3 v(xdut.pg)=0 v(xdut.cgb)=0 v(xdut.cmd)=0 v(xdut.tgh)=3.3 v(xdut.tgn)=0 v(xdut.tgp)=3.3 v(xdut.botg)=3.3 v(xdut.nr)=0 v(xdut.lts)=3.3 v(xdut.cmdb)=3.3 v(xdut.zb)=3.3
 * ---- end of start nodes ----
 
 * tolerances and steps of at most 1 ns as in benches/track_hold/pedestal.sp, where they are explained

@@ -39,14 +39,17 @@ XCload_run vout_run 0 cap_cmim w=3.6u l=3.6u m=1
 + v(xdut_high.h)=3.3 v(xdut_high.hb)=0 v(xdut_high.vs1)=3.3 v(xdut_high.vs2)=3.3 v(xdut_high.s)=3.3
 + v(xdut_high.bp)=0 v(xdut_high.m)=0 v(xdut_high.hdo)=3.3 v(xdut_high.mpxg)=0 v(xdut_high.mbg)=0
 + v(xdut_high.gs)=0 v(xdut_high.gd)=0 v(xdut_high.hbx)=0
++ v(xdut_high.lt)=0 v(xdut_high.lb)=3.3 v(xdut_high.cg)=3.3 v(xdut_high.zbd)=3.3 v(xdut_high.pg)=0 v(xdut_high.cgb)=0 v(xdut_high.cmd)=0 v(xdut_high.tgh)=3.3 v(xdut_high.tgn)=0 v(xdut_high.tgp)=3.3 v(xdut_high.botg)=3.3 v(xdut_high.nr)=0 v(xdut_high.lts)=3.3 v(xdut_high.cmdb)=3.3 v(xdut_high.zb)=3.3
 .nodeset v(xdut_low.g)=0 v(xdut_low.t)=3.3 v(xdut_low.b)=0 v(xdut_low.x)=3.3 v(xdut_low.z)=0
 + v(xdut_low.h)=3.3 v(xdut_low.hb)=0 v(xdut_low.vs1)=3.3 v(xdut_low.vs2)=3.3 v(xdut_low.s)=3.3
 + v(xdut_low.bp)=0 v(xdut_low.m)=0 v(xdut_low.hdo)=3.3 v(xdut_low.mpxg)=0 v(xdut_low.mbg)=0
 + v(xdut_low.gs)=0 v(xdut_low.gd)=0 v(xdut_low.hbx)=0
++ v(xdut_low.lt)=0 v(xdut_low.lb)=3.3 v(xdut_low.cg)=3.3 v(xdut_low.zbd)=3.3 v(xdut_low.pg)=0 v(xdut_low.cgb)=0 v(xdut_low.cmd)=0 v(xdut_low.tgh)=3.3 v(xdut_low.tgn)=0 v(xdut_low.tgp)=3.3 v(xdut_low.botg)=3.3 v(xdut_low.nr)=0 v(xdut_low.lts)=3.3 v(xdut_low.cmdb)=3.3 v(xdut_low.zb)=3.3
 .nodeset v(xdut_run.g)=0 v(xdut_run.t)=3.3 v(xdut_run.b)=0 v(xdut_run.x)=3.3 v(xdut_run.z)=0
 + v(xdut_run.h)=3.3 v(xdut_run.hb)=0 v(xdut_run.vs1)=3.3 v(xdut_run.vs2)=3.3 v(xdut_run.s)=3.3
 + v(xdut_run.bp)=0 v(xdut_run.m)=0 v(xdut_run.hdo)=3.3 v(xdut_run.mpxg)=0 v(xdut_run.mbg)=0
 + v(xdut_run.gs)=0 v(xdut_run.gd)=0 v(xdut_run.hbx)=0
++ v(xdut_run.lt)=0 v(xdut_run.lb)=3.3 v(xdut_run.cg)=3.3 v(xdut_run.zbd)=3.3 v(xdut_run.pg)=0 v(xdut_run.cgb)=0 v(xdut_run.cmd)=0 v(xdut_run.tgh)=3.3 v(xdut_run.tgn)=0 v(xdut_run.tgp)=3.3 v(xdut_run.botg)=3.3 v(xdut_run.nr)=0 v(xdut_run.lts)=3.3 v(xdut_run.cmdb)=3.3 v(xdut_run.zb)=3.3
 
 .control
 set num_threads=1

@@ -36,10 +36,12 @@ XCload_hi vout_hi 0 cap_cmim w=3.6u l=3.6u m=1
 + v(xdut_lo.hb)=0 v(xdut_lo.vs1)=3.3 v(xdut_lo.vs2)=3.3 v(xdut_lo.vs2b)=0 v(xdut_lo.s)=3.3 v(xdut_lo.bp)=0
 + v(xdut_lo.m)=0 v(xdut_lo.hdo)=3.3 v(xdut_lo.mpxg)=0 v(xdut_lo.mbg)=0 v(xdut_lo.k)=3.3 v(xdut_lo.ntg)=0
 + v(xdut_lo.gs)=0 v(xdut_lo.gd)=0 v(xdut_lo.gsb)=3.3 v(xdut_lo.hbx)=0 v(xdut_lo.hbxb)=3.3
++ v(xdut_lo.lt)=0 v(xdut_lo.lb)=3.3 v(xdut_lo.cg)=3.3 v(xdut_lo.zbd)=3.3 v(xdut_lo.pg)=0 v(xdut_lo.cgb)=0 v(xdut_lo.cmd)=0 v(xdut_lo.tgh)=3.3 v(xdut_lo.tgn)=0 v(xdut_lo.tgp)=3.3 v(xdut_lo.botg)=3.3 v(xdut_lo.nr)=0 v(xdut_lo.lts)=3.3 v(xdut_lo.cmdb)=3.3 v(xdut_lo.zb)=3.3
 .nodeset v(xdut_hi.g)=0 v(xdut_hi.t)=3.3 v(xdut_hi.b)=0 v(xdut_hi.x)=3.3 v(xdut_hi.z)=0 v(xdut_hi.h)=3.3
 + v(xdut_hi.hb)=0 v(xdut_hi.vs1)=3.3 v(xdut_hi.vs2)=3.3 v(xdut_hi.vs2b)=0 v(xdut_hi.s)=3.3 v(xdut_hi.bp)=0
 + v(xdut_hi.m)=0 v(xdut_hi.hdo)=3.3 v(xdut_hi.mpxg)=0 v(xdut_hi.mbg)=0 v(xdut_hi.k)=3.3 v(xdut_hi.ntg)=0
 + v(xdut_hi.gs)=0 v(xdut_hi.gd)=0 v(xdut_hi.gsb)=3.3 v(xdut_hi.hbx)=0 v(xdut_hi.hbxb)=3.3
++ v(xdut_hi.lt)=0 v(xdut_hi.lb)=3.3 v(xdut_hi.cg)=3.3 v(xdut_hi.zbd)=3.3 v(xdut_hi.pg)=0 v(xdut_hi.cgb)=0 v(xdut_hi.cmd)=0 v(xdut_hi.tgh)=3.3 v(xdut_hi.tgn)=0 v(xdut_hi.tgp)=3.3 v(xdut_hi.botg)=3.3 v(xdut_hi.nr)=0 v(xdut_hi.lts)=3.3 v(xdut_hi.cmdb)=3.3 v(xdut_hi.zb)=3.3
 
 .control
 set num_threads=1

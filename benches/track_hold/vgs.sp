@@ -43,22 +43,27 @@ XCload_3p05 vout_3p05 0 cap_cmim w=3.6u l=3.6u m=1
 + v(xdut_0p25.hb)=0 v(xdut_0p25.vs1)=3.3 v(xdut_0p25.vs2)=3.3 v(xdut_0p25.vs2b)=0 v(xdut_0p25.s)=3.3 v(xdut_0p25.bp)=0
 + v(xdut_0p25.m)=0 v(xdut_0p25.hdo)=3.3 v(xdut_0p25.mpxg)=0 v(xdut_0p25.mbg)=0 v(xdut_0p25.k)=3.3 v(xdut_0p25.ntg)=0
 + v(xdut_0p25.gs)=0 v(xdut_0p25.gd)=0 v(xdut_0p25.gsb)=3.3 v(xdut_0p25.hbx)=0 v(xdut_0p25.hbxb)=3.3
++ v(xdut_0p25.lt)=0 v(xdut_0p25.lb)=3.3 v(xdut_0p25.cg)=3.3 v(xdut_0p25.zbd)=3.3 v(xdut_0p25.pg)=0 v(xdut_0p25.cgb)=0 v(xdut_0p25.cmd)=0 v(xdut_0p25.tgh)=3.3 v(xdut_0p25.tgn)=0 v(xdut_0p25.tgp)=3.3 v(xdut_0p25.botg)=3.3 v(xdut_0p25.nr)=0 v(xdut_0p25.lts)=3.3 v(xdut_0p25.cmdb)=3.3 v(xdut_0p25.zb)=3.3
 .nodeset v(xdut_0p95.g)=0 v(xdut_0p95.t)=3.3 v(xdut_0p95.b)=0 v(xdut_0p95.x)=3.3 v(xdut_0p95.z)=0 v(xdut_0p95.h)=3.3
 + v(xdut_0p95.hb)=0 v(xdut_0p95.vs1)=3.3 v(xdut_0p95.vs2)=3.3 v(xdut_0p95.vs2b)=0 v(xdut_0p95.s)=3.3 v(xdut_0p95.bp)=0
 + v(xdut_0p95.m)=0 v(xdut_0p95.hdo)=3.3 v(xdut_0p95.mpxg)=0 v(xdut_0p95.mbg)=0 v(xdut_0p95.k)=3.3 v(xdut_0p95.ntg)=0
 + v(xdut_0p95.gs)=0 v(xdut_0p95.gd)=0 v(xdut_0p95.gsb)=3.3 v(xdut_0p95.hbx)=0 v(xdut_0p95.hbxb)=3.3
++ v(xdut_0p95.lt)=0 v(xdut_0p95.lb)=3.3 v(xdut_0p95.cg)=3.3 v(xdut_0p95.zbd)=3.3 v(xdut_0p95.pg)=0 v(xdut_0p95.cgb)=0 v(xdut_0p95.cmd)=0 v(xdut_0p95.tgh)=3.3 v(xdut_0p95.tgn)=0 v(xdut_0p95.tgp)=3.3 v(xdut_0p95.botg)=3.3 v(xdut_0p95.nr)=0 v(xdut_0p95.lts)=3.3 v(xdut_0p95.cmdb)=3.3 v(xdut_0p95.zb)=3.3
 .nodeset v(xdut_1p65.g)=0 v(xdut_1p65.t)=3.3 v(xdut_1p65.b)=0 v(xdut_1p65.x)=3.3 v(xdut_1p65.z)=0 v(xdut_1p65.h)=3.3
 + v(xdut_1p65.hb)=0 v(xdut_1p65.vs1)=3.3 v(xdut_1p65.vs2)=3.3 v(xdut_1p65.vs2b)=0 v(xdut_1p65.s)=3.3 v(xdut_1p65.bp)=0
 + v(xdut_1p65.m)=0 v(xdut_1p65.hdo)=3.3 v(xdut_1p65.mpxg)=0 v(xdut_1p65.mbg)=0 v(xdut_1p65.k)=3.3 v(xdut_1p65.ntg)=0
 + v(xdut_1p65.gs)=0 v(xdut_1p65.gd)=0 v(xdut_1p65.gsb)=3.3 v(xdut_1p65.hbx)=0 v(xdut_1p65.hbxb)=3.3
++ v(xdut_1p65.lt)=0 v(xdut_1p65.lb)=3.3 v(xdut_1p65.cg)=3.3 v(xdut_1p65.zbd)=3.3 v(xdut_1p65.pg)=0 v(xdut_1p65.cgb)=0 v(xdut_1p65.cmd)=0 v(xdut_1p65.tgh)=3.3 v(xdut_1p65.tgn)=0 v(xdut_1p65.tgp)=3.3 v(xdut_1p65.botg)=3.3 v(xdut_1p65.nr)=0 v(xdut_1p65.lts)=3.3 v(xdut_1p65.cmdb)=3.3 v(xdut_1p65.zb)=3.3
 .nodeset v(xdut_2p35.g)=0 v(xdut_2p35.t)=3.3 v(xdut_2p35.b)=0 v(xdut_2p35.x)=3.3 v(xdut_2p35.z)=0 v(xdut_2p35.h)=3.3
 + v(xdut_2p35.hb)=0 v(xdut_2p35.vs1)=3.3 v(xdut_2p35.vs2)=3.3 v(xdut_2p35.vs2b)=0 v(xdut_2p35.s)=3.3 v(xdut_2p35.bp)=0
 + v(xdut_2p35.m)=0 v(xdut_2p35.hdo)=3.3 v(xdut_2p35.mpxg)=0 v(xdut_2p35.mbg)=0 v(xdut_2p35.k)=3.3 v(xdut_2p35.ntg)=0
 + v(xdut_2p35.gs)=0 v(xdut_2p35.gd)=0 v(xdut_2p35.gsb)=3.3 v(xdut_2p35.hbx)=0 v(xdut_2p35.hbxb)=3.3
++ v(xdut_2p35.lt)=0 v(xdut_2p35.lb)=3.3 v(xdut_2p35.cg)=3.3 v(xdut_2p35.zbd)=3.3 v(xdut_2p35.pg)=0 v(xdut_2p35.cgb)=0 v(xdut_2p35.cmd)=0 v(xdut_2p35.tgh)=3.3 v(xdut_2p35.tgn)=0 v(xdut_2p35.tgp)=3.3 v(xdut_2p35.botg)=3.3 v(xdut_2p35.nr)=0 v(xdut_2p35.lts)=3.3 v(xdut_2p35.cmdb)=3.3 v(xdut_2p35.zb)=3.3
 .nodeset v(xdut_3p05.g)=0 v(xdut_3p05.t)=3.3 v(xdut_3p05.b)=0 v(xdut_3p05.x)=3.3 v(xdut_3p05.z)=0 v(xdut_3p05.h)=3.3
 + v(xdut_3p05.hb)=0 v(xdut_3p05.vs1)=3.3 v(xdut_3p05.vs2)=3.3 v(xdut_3p05.vs2b)=0 v(xdut_3p05.s)=3.3 v(xdut_3p05.bp)=0
 + v(xdut_3p05.m)=0 v(xdut_3p05.hdo)=3.3 v(xdut_3p05.mpxg)=0 v(xdut_3p05.mbg)=0 v(xdut_3p05.k)=3.3 v(xdut_3p05.ntg)=0
 + v(xdut_3p05.gs)=0 v(xdut_3p05.gd)=0 v(xdut_3p05.gsb)=3.3 v(xdut_3p05.hbx)=0 v(xdut_3p05.hbxb)=3.3
++ v(xdut_3p05.lt)=0 v(xdut_3p05.lb)=3.3 v(xdut_3p05.cg)=3.3 v(xdut_3p05.zbd)=3.3 v(xdut_3p05.pg)=0 v(xdut_3p05.cgb)=0 v(xdut_3p05.cmd)=0 v(xdut_3p05.tgh)=3.3 v(xdut_3p05.tgn)=0 v(xdut_3p05.tgp)=3.3 v(xdut_3p05.botg)=3.3 v(xdut_3p05.nr)=0 v(xdut_3p05.lts)=3.3 v(xdut_3p05.cmdb)=3.3 v(xdut_3p05.zb)=3.3
 
 .control
 set num_threads=1

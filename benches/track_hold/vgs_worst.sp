@@ -23,6 +23,7 @@ XCload_3p05 vout_3p05 0 cap_cmim w=3.6u l=3.6u m=1
 + v(xdut_3p05.hb)=0 v(xdut_3p05.vs1)=3.3 v(xdut_3p05.vs2)=3.3 v(xdut_3p05.vs2b)=0 v(xdut_3p05.s)=3.3 v(xdut_3p05.bp)=0
 + v(xdut_3p05.m)=0 v(xdut_3p05.hdo)=3.3 v(xdut_3p05.mpxg)=0 v(xdut_3p05.mbg)=0 v(xdut_3p05.k)=3.3 v(xdut_3p05.ntg)=0
 + v(xdut_3p05.gs)=0 v(xdut_3p05.gd)=0 v(xdut_3p05.gsb)=3.3 v(xdut_3p05.hbx)=0 v(xdut_3p05.hbxb)=3.3
++ v(xdut_3p05.lt)=0 v(xdut_3p05.lb)=3.3 v(xdut_3p05.cg)=3.3 v(xdut_3p05.zbd)=3.3 v(xdut_3p05.pg)=0 v(xdut_3p05.cgb)=0 v(xdut_3p05.cmd)=0 v(xdut_3p05.tgh)=3.3 v(xdut_3p05.tgn)=0 v(xdut_3p05.tgp)=3.3 v(xdut_3p05.botg)=3.3 v(xdut_3p05.nr)=0 v(xdut_3p05.lts)=3.3 v(xdut_3p05.cmdb)=3.3 v(xdut_3p05.zb)=3.3
 
 .control
 set num_threads=1
