@@ -18,7 +18,8 @@ exists as a schematic, with no layout yet. Where a part that carries a row's
 test exists (the hand analysis, the logic and delay cells, the schematic and
 its benches), the row says what it shows, and every other covering part is
 marked "Not built yet". The figures of the schematic benches are in the
-section Schematic of the block. A row is closed only when its covering test
+sections Schematic of the block (the first schematic) and Cut-off of rule 11
+in the schematic (the committed one). A row is closed only when its covering test
 runs in sign-off and passes, on the extracted layout for a specification
 row.
 
@@ -650,9 +651,11 @@ repository and not run here. Three findings followed.
 Schematic of the block
 ----------------------
 
-``xschem/track_hold.sch`` is the first schematic of the block, with the
-project's transistor-level logic cells and the two-step turn-off of rule 5
-(rule 11 is not drawn yet). Its benches run in ``signoff/track_hold.toml``
+This section keeps the figures of the first schematic of the block, with
+the project's transistor-level logic cells and the two-step turn-off of rule
+5. The schematic now carries the cut-off of rule 11; its figures are in the
+section Cut-off of rule 11 in the schematic, and they replace these where
+the two differ. The benches ran in ``signoff/track_hold.toml``
 on the schematic at every locked corner. The figures below come from one
 run of ``signoff run signoff/track_hold.toml`` on 8 cores (9 min, 63 min of
 CPU), on the schematic and benches of commit cc2e4b8, from the working
@@ -924,6 +927,283 @@ thinnest being 0.05 ns to 0.12 ns (MPx off before Mb on at the start of
 track); the input current of the gate drive run agrees with the 10 ps stress
 run within 10 nA; and the conventional switch matches the architecture apart
 from S8.
+
+Cut-off of rule 11 in the schematic
+-----------------------------------
+
+The schematic now turns MS off with one fall of ``g`` (rule 11, with U1 to
+U4 and the elements of T4). You find each attempt below with its circuit
+change, the THD at the worst corner where it was run, and the worst stress
+and junction forward bias. The runs were made with ``signoff sim
+signoff/track_hold.toml stress --schematic --samples 0`` on a work copy of
+the schematic writer, and with scratch ngspice decks of the THD stimulus
+(one copy of the block, reltol 1e-4, steps of at most 0.5 ns, 64 held
+samples) and of eight DC levels; the scratch decks are not in the
+repository. The figures of the committed schematic are those of the
+sign-off run named in the section Schematic of the block.
+
+.. list-table:: Attempts at the cut-off of rule 11
+   :header-rows: 1
+   :widths: 6 40 18 18 18
+
+   * - id
+     - circuit change
+     - THD
+     - stress
+     - junction, active current
+   * - A0
+     - The two-step turn-off of rule 5, as committed before this work
+       (ea48615). The pedestal curve has the kink of T1 near 2.35 V (tt:
+       30.55, 26.23, 23.72, 22.51, 22.76, 24.45, 26.55, 22.32, 21.21 mV at
+       0.25 V to 3.05 V in steps of 0.35 V).
+     - -53.5 dB (sf_hot) to -55.2 dB (ss_cold)
+     - 3.582 V (ss_cold)
+     - 0.455 V at the drain of Mbp; 34.3 µA to 39.6 µA (ff_hot)
+   * - A1
+     - The domain of T4 in transistors: a latch powered from ``t`` and
+       ``b`` (node ``lt`` at ``b`` in track) set through a 40 fF command
+       capacitor, an 11 fF complement into ``b``, MPcon's gate as
+       NAND(``lb``, ``z``), a pull device from ``g`` to ``b`` driven by an
+       inverter powered from ``lt`` behind a slow fall of ``cgb``, a
+       bypass from the input node to ``b``, the reset of the latch and the
+       hold-off of the pull device by NOT ``z`` with a slow rise, MNsense
+       gated by ``x``, the transmission gate ahead of the rppd and opened
+       from ``hb35``, MNbot gated by VS2 AND NOT ``tgn``.
+     - one fall at both ends at tt, ``g`` at ``vin`` 2.5 ns after the clock
+     - not run
+     - MNtg on ``h`` shorted ``vin`` through the still-closed gate; MNtg
+       and the bypass then grounded ``b`` in under 1 ns, and ``lt`` rose
+       0.81 V above ``t``; ``bp`` fell to -0.41 V while ``g`` fell below
+       ``vin`` with Mbp open
+   * - A2
+     - Mbp closes again from ``hb3``, after the cut-off and before ``g``
+       falls below ``vin``; MNbot 1 / 2 µm; MPl1 and MNrst 2 µm; MNoff
+       before ``x``. The pedestal curve is straight (tt: 30.75, 28.96,
+       27.31, 25.83, 24.47, 23.14, 21.82, 20.52 mV at 0.25 V to 3.05 V in
+       steps of 0.4 V, 0.35 mV at most from its straight line).
+     - -73.8 dB at tt (H2 -73.9 dBc)
+     - 3.576 V (ss_cold)
+     - 0.535 V (Mblk, ``p`` into the ``t`` well) and 0.449 V (MPchg,
+       ``vdd`` into ``t``): ``b`` is grounded before ``z`` falls, so
+       ``t`` sits at the 2.85 V left on Cboot; 65.9 µA (ff_hot, 8
+       periods)
+   * - A3
+     - ``x`` released as the transmission gate opens, so that ``z`` falls
+       while ``b`` falls and MPchg tops ``t`` up; MNtg on ``hdo``
+     - not run
+     - 3.58 V (ss_cold)
+     - 0.449 V: MNtg grounded ``b`` through the bypass, and ``lt`` lagged
+       ``t``; MPchg 0.305 V; 60.4 µA (ff_hot, 8 periods)
+   * - A4
+     - MNtg from NOR(``hb``, ``cmd``), the complement capacitor left out,
+       Cboot 26 µm for a higher ``t`` in hold
+     - -64.9 dB at ff_hot
+     - 3.83 V (ff_hot): ``lt`` lagging ``b`` in the boost (MPl1), and
+       INVtb with ``x`` released early
+     - 0.44 V to 0.48 V; 62.4 µA (ff_hot, 8 periods)
+   * - A5
+     - Cboot back to 21.04 µm, a stronger hold of ``lt`` (MNl1 1 / 0.6
+       µm), ``x`` from ``hb6``, the pull-up of ``lt`` cut during the reset
+       (MPl1s), a slow ``zbd`` both ways, MNtg from ``hb10``
+     - the latch no longer flipped with MNl1 1 / 0.6 µm, and without the
+       complement capacitor it failed at ss_cold
+     - 4.80 V on MNcas at ss_cold, where the latch failed
+     - 56.7 µA (ff_hot, 8 periods): the reset fight was not the cause
+   * - A6
+     - The complement capacitor back, MNl1 0.5 / 2 µm, ``x`` from ``hb8``,
+       MPl1s on a fast NOT ``z``
+     - not run
+     - 3.706 V (ff_hot), 3.629 V (tt): ``lt`` lagging ``b`` in the boost
+     - 0.47 V to 0.57 V; 56.4 µA (ff_hot, 8 periods)
+   * - A7
+     - ``zbd`` slow both ways, so that MNrst and MNpoff hold ``lt`` and
+       ``pg`` at ``b`` while the boost lifts ``b``; the transmission
+       gate's tap on its own buffer
+     - -72.4 dB (sf_hot), -72.9 dB (ff_hot), -75.1 dB (ss_cold)
+     - 3.615 V (sf_hot), 3.612 V (ff_hot): MNrst gate to drain in the
+       boost
+     - 0.47 V to 0.57 V; 48.5 µA (ss_cold) to 56.3 µA (ff_hot)
+   * - A8
+     - MNrst 4 µm and MNpoff 1 µm, so that ``lt`` and ``pg`` follow ``b``
+       in the boost. This is the committed schematic.
+     - -72.41 dB (sf_hot) to -75.33 dB (ss_cold)
+     - 3.580 V (fs_cold, after the input step)
+     - 0.47 V to 0.57 V; 48.75 µA (ss_cold) to 56.25 µA (ff_hot)
+
+The figures of A8 come from one run of ``signoff run
+signoff/track_hold.toml -j 5`` on 8 cores (41 min, 195 min of CPU on a
+shared machine), on the schematic, benches and tests of commit 89acf43, when
+that configuration still held the ``thd``, ``active`` and ``enable``
+benches, and from ``signoff sim signoff/track_hold_char.toml
+thd_source_4k7`` and ``pedestal`` (``--schematic --samples 0``) on the same
+schematic. The run's cost is why those benches now run only in
+``signoff/track_hold_char.toml``, outside CI.
+
+.. list-table:: Figures of the committed schematic at every locked corner
+   :header-rows: 1
+   :widths: 30 50 20
+
+   * - row
+     - figures
+     - worst
+   * - THD (``thd``)
+     - tt -73.60 dB, ss_cold -75.33 dB, ff_hot -73.09 dB, sf_hot -72.41 dB,
+       fs_cold -75.18 dB; H2 is the largest harmonic (-72.5 dBc to -75.7
+       dBc), H3 -87 dBc to -89 dBc; the sine fit within 0.016 dB of the FFT
+     - -72.41 dB, 12.4 dB inside the row
+   * - THD with 4.7 kΩ (``thd_source_4k7``)
+     - tt -64.07 dB, ss_cold -63.45 dB, ff_hot -63.42 dB, sf_hot -63.28 dB,
+       fs_cold -65.28 dB; mean ``vin`` current 1.14 µA to 1.34 µA
+     - -63.28 dB (it was -43.4 dB to -45.1 dB in A0)
+   * - gate drive (``vgs``)
+     - 2.932 V to 2.997 V over the corners and both temperature ends; 2.966
+       V to 2.969 V over 30 mismatch samples at tt
+     - 2.932 V (sf_hot, 85 °C), 0.232 V above the row; the domain cost
+       about 0.09 V against A0
+   * - stress (``stress``)
+     - gate 3.545 V to 3.579 V, drain 3.532 V to 3.569 V, the same after the
+       input step
+     - 3.580 V (fs_cold), 20 mV under the rows
+   * - junction forward bias (``stress``)
+     - 0.47 V (sf_hot) to 0.57 V (fs_cold), at Mblk, MPchg and MPl1
+     - misses the 0.3 V of rule 11 (RV3)
+   * - enable time, standby, input current
+     - 107.3 ns to 108.4 ns; 1.11 nA at ff_hot, -2.7 nA to 1.6 nA with the
+       clock running; 2.69 µA to 3.05 µA
+     - all met
+   * - active current (``active``)
+     - 48.75 µA (ss_cold) to 56.25 µA (ff_hot) over 16 periods
+     - misses the 40 µA row (RV1)
+   * - pedestal (``pedestal``)
+     - spread tt 10.16 mV, ss_cold 10.56 mV, ff_hot 9.89 mV, sf_hot 11.60 mV, fs_cold 8.88 mV;
+       largest deviation from the straight line 0.31 mV to 0.40 mV, at 0.25 V;
+       the curve at sf_hot is 33.41, 31.60, 29.98, 28.46, 27.04, 25.70, 24.36, 23.06, 21.81 mV at 0.25 V to 3.05 V in steps of 0.35 V
+     - 11.60 mV (sf_hot), missing the 5 mV stretch target (U4); the kink of
+       A0 is gone
+
+The two planted faults of the THD and gate drive rows (Cboot cut to one
+unit, a quarter of its area) ran in ``signoff run
+signoff/track_hold_char.toml --only faults``; its figures were read from
+the run folders before its verdict. With one unit the gate drive falls to
+2.29 V, under the 2.7 V row, but THD stays at -70.8 dB (tt) and -72.8 dB
+(ss_cold): the single cut-off does not depend on the gate drive, so
+``cboot_one_unit_thd`` does not fail the THD row on a design that is not
+weakened, and it stays in as a listed miss with these figures.
+
+So the THD rows are met with the single cut-off, with 12 dB and 3 dB of
+margin, and the pedestal curve is straight, but three things stand against
+rule 11 and the specification: the active current, the junction forward
+bias, and the cases RV2 and RV6 that the benches do not apply. They are
+listed in ``signoff/pending`` and stay open for the next change of the
+control logic.
+
+The new timing also answers S-R1 and S-R2 of the review of the schematic
+benches by construction: the transmission gate now opens from ``hb35``,
+about 4 ns after Mbp opens, and MNtg turns on only from ``hb10`` in hold and
+off one gate after ``hb`` rises, before the gate closes. No edge-order
+figure measures this; the phase table at tt (``doc/phase_table.md``) shows
+the gate still closed and MNtg off at the cut-off, and RV4 below found
+another overlap at the hold edge.
+
+Review of the cut-off of rule 11
+--------------------------------
+
+A reviewer who had no part in the change read the schematic writer's diff
+against ea48615, the netlist, the attempts above, the bootstrap circuit
+section of the architecture with U1 to U4 and T1 to T4, and the r14 stress
+run (the committed schematic), and ran short decks of its own: the hold edge
+at ss_cold and ff_hot at both ends of the range, the enable phase p2 judged
+with ``benches/stress.py`` at sf_hot and ff_hot, input steps at 3.6 ns and
+4.45 ns after the hold edge, a standby operating point with the latch
+started set, and a power-up ramp at ff_hot. It did not run THD, the gate
+drive at the cold sf and fs corners, mismatch samples, the pedestal, or the
+enable and standby benches. The latch flipped at both ends at ss_cold and
+ff_hot, MS was cut off 2.1 ns to 2.5 ns after the clock, before Mbp closes
+again (3.45 ns to 4.31 ns), MPcon turned off 0.5 ns before the pull device
+turned on, and standby with the latch started set came back reset (1.1 nA).
+Its findings follow, with what was done.
+
+.. list-table:: Findings of the review of the cut-off of rule 11
+   :header-rows: 1
+   :widths: 6 38 12 26 18
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - RV1
+     - Mean supply current 48.7 µA (ss_cold) to 56.1 µA (ff_hot) over one
+       period at 0.25 V and 3.05 V, against 34.3 µA to 39.6 µA before;
+       3.3 pC of the 9.7 pC a period falls 3 ns to 10 ns after the hold
+       edge at ss_cold.
+     - Fails the ``active_current`` row.
+     - Not fixed. The added control logic (two delay cells, thirteen gates,
+       the command capacitors and the domain) accounts for about 15 µA;
+       cells of the same delay at L = 3 µm without MIM loads cost a third
+       of the current per ns (a single-cell deck at ff_hot: 0.29 µA per ns
+       against 0.94 µA per ns). In the pending list.
+     - The ``active`` bench.
+   * - RV2
+     - ``en`` rising 4 ns before a hold edge (phase p2 of the enable bench)
+       gives a 4 ns track whose ``hb`` pulse travels down the delay taps
+       into hold: ``tgn`` rises again, ``k`` falls, Mb pulls ``x`` to
+       ``b``, ``z`` rises and MPcon turns on, so the Cboot side starts in
+       hold. ``g`` reaches 3.04 V to 3.13 V, MS reopens and ``vout`` moves
+       by up to 0.48 V, and MPcon sees 3.82 V (sf_hot) and 3.84 V (ff_hot).
+     - Breaks the 3.6 V of the voltage limits and rules 1 and 3 in the
+       enable stimulus, which the stress bench does not apply.
+     - Not fixed. The hold-edge terms must act only after a full track (a
+       flag set late in track), or ``en`` must be taken only at a hold
+       edge. ea48615 has terms of the same form (``k`` = NAND(``hb3``,
+       ``h``)) and was not run in this case. In the pending list.
+     - A stress judgement of the enable deck.
+   * - RV3
+     - Junctions forward-biased by 0.47 V to 0.57 V at every corner with
+       the DC stimulus: ``lt`` 0.525 V above ``t`` at 3.05 V when MNoff
+       (``hdo``) pulls ``b`` down through MNpull and MNcas while Ccmd
+       holds ``lt``; ``t`` left at 2.81 V between MNbot and the fall of
+       ``z``, so ``vdd`` (MPchg) and ``p`` (Mblk) sit 0.49 V and 0.56 V
+       above ``t``.
+     - Breaks the 0.3 V of rule 11.
+     - Not fixed. A3 showed that releasing ``x`` with MNbot brings MPchg to
+       0.31 V, at the cost of the stress and current of INVtb. In the
+       pending list.
+     - ``forward_max_v`` of the ``stress`` bench.
+   * - RV4
+     - At ss_cold ``hdo`` (MNoff) rises 0.1 ns before ``tgn`` falls, so
+       ``vin`` reaches ``vss`` through the gate, MNbyp, MNpull, MNcas and
+       MNoff (78 µA peak, 10 fC at 0.25 V).
+     - Breaks the break before make of rule 7. The input current row is
+       met (2.68 µA).
+     - Not fixed. ``hdo`` and ``botg`` are to be taken after ``tgp``.
+     - The ``input_current`` row.
+   * - RV5
+     - ``b`` floats in pre-charge (MNbot opens with ``hb``), drifting by
+       -0.09 V to +0.01 V, and ``lts`` floats in hold and standby.
+     - Rules 1 and 3; no row fails.
+     - Not fixed.
+     - The phase table.
+   * - RV6
+     - An input step between the re-close of Mbp (3.6 ns) and the opening
+       of the gate (4.7 ns) reaches ``g`` through the gate, MNbyp and
+       MNpull: the up-step lifts ``g`` to 2.61 V and the held value moves
+       by 0.5 V, and the down-step puts 3.74 V (ss_cold) and 3.80 V
+       (ff_hot) on MNbyp. The stress deck steps the input 10 ns into hold
+       only.
+     - Breaks the stress with an input step and the held value for a step
+       in that window; a sine at the THD row's frequency moves ``vin`` by
+       about 10 mV in it.
+     - Not fixed. The gate is to open and the bypass to end before Mbp
+       closes again, or the latch is to be reset right after the cut-off.
+       In the pending list.
+     - A stress deck stepping the input at several instants from 2 ns to
+       10 ns into hold.
+   * - RV7
+     - The attempt A8 named no figures.
+     - The project's rule that a report says what was run.
+     - Fixed: the figures of A8 and their run are in the section above.
+     - This page.
 
 Later changes
 -------------

@@ -10,6 +10,7 @@ You need a machine with the open-source analog tools and the IHP kit installed (
 |---|---|
 | `make` | makes the Python environment in `build/venv` if it is missing, builds every layout and netlist from source and runs sign-off of the track-and-hold |
 | `make test` | runs the project's own tests and every sign-off configuration; the track-and-hold sign-off, the longest part, runs again only if one of its inputs changed since `make` ran it |
+| `make characterise` | runs `signoff/track_hold_char.toml` outside CI: the track-and-hold sign-off with the enable, THD, active, 4.7 kOhm THD and pedestal benches and the planted faults on the schematic |
 
 The Python environment is made from `$PYTHON_EXE` where that is set, else from the first of `python3` and `/opt/eda/bin/python3` that imports `klayout`. It sees that interpreter's packages and adds the pinned versions of `requirements.txt`, and it is made again when that file changes. Build products go to `build/`, which is never committed.
 
@@ -17,16 +18,25 @@ CI runs `bash .ci/run` on a clean clone. The script adds only the Debian package
 
 ## Track-and-hold schematics
 
-`xschem/track_hold.sch` is the schematic of the block and `xschem/track_hold_conv.sch` the conventional switch of Fig. 2 of the reference, which has the same ports, devices, sizes and logic without Ma, Mblk, the capacitor on `p` and the gate feedback. Both are written by `xschem/track_hold_sch.py` (change the script and run it again rather than edit a schematic). The block follows the device table and rules 1 to 10 of the architecture with the sizes of the hand analysis (MS 8 / 0.6 µm in 2 fingers, Cboot a 21.04 µm cap_cmim, a 25.77 µm hold capacitor, Ma 2 / 0.5 µm) and the project's logic cells, and it turns MS off in the two steps of rule 5. The one-fall cut-off of rule 11 is not drawn yet. `make netlists` netlists both with xschem into `build/spice/`, and `tests/test_track_hold_netlist.py` holds the netlists to the rated lengths of rule 10 and runs the gate drive bench at tt against the hand analysis.
+`xschem/track_hold.sch` is the schematic of the block and `xschem/track_hold_conv.sch` the conventional switch of Fig. 2 of the reference, which has the same ports, devices, sizes and logic without Ma, Mblk, the capacitor on `p` and the gate feedback. Both are written by `xschem/track_hold_sch.py` (change the script and run it again rather than edit a schematic). The block follows the device table and rules 1 to 10 of the architecture with the sizes of the hand analysis (MS 8 / 0.6 µm in 2 fingers, Cboot a 21.04 µm cap_cmim, a 25.77 µm hold capacitor, Ma 2 / 0.5 µm) and the project's logic cells, and it turns MS off with the one fall of `g` of rule 11: at the hold edge Mbp opens, a command capacitor sets a latch inside the `t`-`b` domain, MPcon's own gate node turns it off, and a pull device takes `g` to `b` while `b` still holds `vin`; only then do the transmission gate open, MNbot ground `b` (and `g` with it) and `x` rise. `doc/design_review.rst` (section Cut-off of rule 11 in the schematic) keeps each attempt and the figures. `make netlists` netlists both with xschem into `build/spice/`, and `tests/test_track_hold_netlist.py` holds the netlists to the rated lengths of rule 10 and runs the gate drive bench at tt against the hand analysis.
 
-The benches of the schematic are in `benches/track_hold/` and run in `signoff/track_hold.toml` at every locked corner:
+The benches of the schematic are in `benches/track_hold/` and `xschem/`. These run in `signoff/track_hold.toml`, and so in CI, at every locked corner:
 
 | bench | what it prints | how it runs |
 |---|---|---|
 | `vgs` | gate drive at five DC levels, V(`g`) when VS2 falls, the pedestal at each level, the mean `vin` current at 3.05 V | `run_vgs.py` runs `vgs.sp`, or `vgs_worst.sp` (3.05 V alone) for a mismatch sample |
 | `stress` | largest gate and drain voltage of any device, its time above 3.3 V, the largest junction forward bias and V(`p`) minus VDD, before the input step and, with the prefix `step_`, after it | `run_stress.py` runs `stress.sp` with 10 ps steps, saving every device node, and judges it with `benches/stress.py` |
 | `standby` | supply current with `en` low and the clock stopped high, stopped low and running | `standby.sp` |
+
+Five benches run only in `signoff/track_hold_char.toml`, the characterisation configuration, which includes `signoff/track_hold.toml` and which you run with `make characterise` outside CI. The cut-off of rule 11 about doubled the simulation time of every bench, and one run of `signoff run signoff/track_hold.toml -j 5` with all of them, on the schematic of commit 89acf43 before they moved, took 195 min of CPU (41 min on 8 cores of a shared machine), which CI cannot afford within its hour on 2 cores: a THD run takes about 9 min of CPU a corner and an enable run about 10 min. Their rows stay in `signoff/pending` until CI can run them. The same configuration holds the planted faults `cboot_one_unit_vgs` and `cboot_one_unit_thd` (`tests/faults/`).
+
+| bench | what it prints | how it runs |
+|---|---|---|
 | `enable` | time from `en` rising to the end of the first settled hold edge, at four phases of `en` and both ends of the range | `enable.sp`, judged by `benches/enable.py` |
+| `thd` | THD of 64 held samples by FFT and by a sine fit, their difference, SINAD and each harmonic, with the 7/64 fs sine of the THD row through 50 Ohm | `build/spice/thd_tb.spice`, netlisted from `xschem/thd_tb.sch` (written by `xschem/thd_tb_sch.py`), judged by `benches/fft.py` |
+| `active` | mean supply current over 16 periods with the THD stimulus | `build/spice/active_tb.spice`, from `xschem/active_tb.sch` (the same writer) |
+| `thd_source_4k7` | as `thd`, with 4.7 kOhm in series with the source (the row's `at = {rs = 4700}`), and the mean `vin` current | `build/spice/thd_tb.spice` and `benches/fft.py` |
+| `pedestal` | held value minus input at nine DC levels, their spread, and the largest deviation from a straight line with its level; a mismatch sample runs the two ends of the range on one copy | `run_pedestal.py` runs `pedestal.sp`, or `pedestal_ends.sp` for a mismatch sample, and `benches/pedestal.py` reads the figures |
 
 To run one bench while you design, use `signoff sim signoff/track_hold.toml BENCH --schematic --samples 0`, and add `--corner NAME` for one corner. `make phases` writes `doc/phase_table.md`, the state of every device in each phase, from the stress run at tt.
 
@@ -37,7 +47,8 @@ To run one bench while you design, use `signoff sim signoff/track_hold.toml BENC
 | configuration | contents |
 |---|---|
 | `signoff/primitives.toml` | the generator sweep, with the primitives' own benches |
-| `signoff/track_hold.toml` | the track-and-hold (no layout yet) |
+| `signoff/track_hold.toml` | the track-and-hold (no layout yet), with the benches that CI can afford |
+| `signoff/track_hold_char.toml` | the same with the benches and faults that run only outside CI (`make characterise`) |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, the list of open items, which CI prints at the end of every run. No release is cut while that list holds a row.
 
