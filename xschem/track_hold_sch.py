@@ -97,9 +97,9 @@ BOOTSTRAP = [
 # Cut-off of rule 11, inside the t-b domain: the command enters a latch through a capacitor,
 # MPcon turns off, and then the pull device takes g down to b while b still holds vin
 DOMAIN = [
-    # latch, skewed for a low trip point on L; L sits at b in track, so the command capacitor
-    # adds nothing to t (U1)
-    # the pull-up of lt is cut by the reset, so that MNrst does not fight it and drain Cboot
+    # latch, skewed for a low trip point on lt; lt sits at b in track, so the command capacitor
+    # adds nothing to t (U1); the pull-up of lt is cut during the reset (MPl1s on zb), so that
+    # MNrst does not fight it and drain Cboot
     mos("pmos", "MPl1s", "lts", "zb", "t", "t", 2, 0.5),
     mos("pmos", "MPl1", "lt", "lb", "lts", "t", 2, 0.5),
     mos("nmos", "MNl1", "lt", "lb", "b", "vss", 0.5, 2),
@@ -108,8 +108,7 @@ DOMAIN = [
     cap("Ccmd", "cmd", "lt", 5.11),
     # the complement into b, so that the kick does not lift the whole domain
     cap("Ccmb", "cmdb", "b", 2.66),
-    # reset of the latch and hold-off of the pull device, by NOT z delayed (U3, T4)
-    # zb, NOT z, cuts the pull-up of lt at once when z falls; zbd, NOT z with slow edges, resets
+    # reset of the latch and hold-off of the pull device, by NOT z delayed (U3, T4): zb, NOT z, cuts the pull-up of lt at once when z falls; zbd, NOT z with slow edges, resets
     # the latch and holds the pull device off about 1 ns later, so that the two never overlap, and
     # it holds lt and pg at b for the first ns of track, while the boost lifts b and Ccmd loads lt
     mos("pmos", "MPzf", "zb", "z", "t", "t", 0.5, 0.5),
@@ -185,8 +184,7 @@ CONTROL = [
     inverter("xhb3i", "hb3", "hb3b"),
 
     # transmission gate, open from hb35 into hold, after the cut-off of rule 11, and closed again
-    # with hb at the start of track
-    # with its own buffer: on the shared one, the series devices of this gate and of xhdo kicked the
+    # with hb at the start of track; its tap has its own buffer, because on the shared one the series devices of this gate and of xhdo kicked the
     # tap 0.3 V below ground together at the start of track
     inverter("xhb35t", "hb35n", "hb35t"),
     gate2("or2", "xtgn", "hb", "hb35t", "tgn"),
@@ -216,7 +214,7 @@ CONTROL = [
     cell("inverter", "xs", {"a": "sb", "y": "s"}, "drive=4 " + LOGIC),
 
     # cut-off command into the domain latch: rises with the fall of hbx, just after Mbp opens,
-    # and falls slowly with hb14, after the latch is reset and b is grounded
+    # and falls slowly with hb10, after the latch is reset and b is grounded
     inverter("xhb10b", "hb10", "hb10b"),
     cell("nor2", "xcmd", {"a": "hb10b", "b": "hbx", "y": "cmd"}, "wn=0.3u wp=2u lnmos=2u lpmos=0.5u"),
     # MNtg holds the input node only from hb10 on, after the latch and its bypass are reset, so
