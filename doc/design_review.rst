@@ -1062,8 +1062,9 @@ schematic. The run's cost is why those benches now run only in
        about 0.09 V against A0
    * - stress (``stress``)
      - gate 3.545 V to 3.579 V, drain 3.532 V to 3.569 V, the same after the
-       input step
-     - 3.580 V (fs_cold), 20 mV under the rows
+       input step, with the stress bench's stimulus (``en`` rising in hold)
+     - 3.580 V (fs_cold) with the stress bench's stimulus only; ``en``
+       rising late in a track phase fails the rows (RV2)
    * - junction forward bias (``stress``)
      - 0.47 V (sf_hot) to 0.57 V (fs_cold), at Mblk, MPchg and MPl1
      - misses the 0.3 V of rule 11 (RV3)
@@ -1145,19 +1146,24 @@ Its findings follow, with what was done.
        against 0.94 µA per ns). In the pending list.
      - The ``active`` bench.
    * - RV2
-     - ``en`` rising 4 ns before a hold edge (phase p2 of the enable bench)
-       gives a 4 ns track whose ``hb`` pulse travels down the delay taps
-       into hold: ``tgn`` rises again, ``k`` falls, Mb pulls ``x`` to
-       ``b``, ``z`` rises and MPcon turns on, so the Cboot side starts in
-       hold. ``g`` reaches 3.04 V to 3.13 V, MS reopens and ``vout`` moves
-       by up to 0.48 V, and MPcon sees 3.82 V (sf_hot) and 3.84 V (ff_hot).
-     - Breaks the 3.6 V of the voltage limits and rules 1 and 3 in the
-       enable stimulus, which the stress bench does not apply.
+     - ``en`` rising late in a track phase, from 10 ns to 2 ns before a
+       hold edge, gives a first track too short for the sequence that it
+       starts: its ``hb`` pulse travels down the delay taps into hold, so
+       the Cboot side starts in hold and the cut-off of that hold edge acts
+       on a half-charged domain. Phase p2 of the enable bench (4 ns) is one
+       of those instants: ``tgn`` rises again, ``k`` falls, Mb pulls ``x``
+       to ``b``, ``z`` rises and MPcon turns on; ``g`` reaches 3.04 V to
+       3.13 V, MS reopens and ``vout`` moves by up to 0.48 V, and MPcon
+       sees 3.82 V (sf_hot) and 3.84 V (ff_hot). At other instants of the
+       window other devices exceed 3.6 V.
+     - Fails the stress rows and breaks rules 1 and 3 when ``en`` rises
+       late in track, which the stress bench does not apply.
      - Not fixed. The hold-edge terms must act only after a full track (a
        flag set late in track), or ``en`` must be taken only at a hold
        edge. ea48615 has terms of the same form (``k`` = NAND(``hb3``,
        ``h``)) and was not run in this case. In the pending list.
-     - A stress judgement of the enable deck.
+     - A stress judgement of ``en`` rising at instants across the
+       window, at every locked corner.
    * - RV3
      - Junctions forward-biased by 0.47 V to 0.57 V at every corner with
        the DC stimulus: ``lt`` 0.525 V above ``t`` at 3.05 V when MNoff
