@@ -1063,8 +1063,8 @@ schematic. The run's cost is why those benches now run only in
    * - stress (``stress``)
      - gate 3.545 V to 3.579 V, drain 3.532 V to 3.569 V, the same after the
        input step, with the stress bench's stimulus (``en`` rising in hold)
-     - 3.580 V (fs_cold) with the stress bench's stimulus only; ``en``
-       rising late in a track phase fails the rows (RV2)
+     - 3.580 V (fs_cold); ``en`` rising late in a track phase fails the
+       rows (RV2)
    * - junction forward bias (``stress``)
      - 0.47 V (sf_hot) to 0.57 V (fs_cold), at Mblk, MPchg and MPl1
      - misses the 0.3 V of rule 11 (RV3)
